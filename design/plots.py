@@ -1,0 +1,71 @@
+"""Datasheet plots from the typical-corner runs of the ratio and loop benches.
+
+Run `make plots`, which runs both benches with signoff sim first.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lakelight import benches, measure
+
+RUNS = Path("build/signoff")
+RATIO = RUNS / "lakelight.sim.ratio/spec/ratio/tt"
+LOOP = RUNS / "lakelight.sim.loop/spec/loop/tt"
+SHOWN_CYCLES = 30
+
+
+def conversion(target):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 4.5), sharex="col", height_ratios=[3, 1])
+    for column, (name, label) in enumerate((("low", "1 uA"), ("high", "8 uA"))):
+        wave = measure.read_wrdata(RATIO / f"{name}.data", benches.SIGNALS)
+        edges = measure.rising_edges(wave.time, wave.signals["clk"], 0.9)
+        start = edges[benches.RESET_CYCLES + benches.WARMUP_CYCLES]
+        inside = (wave.time >= start) & (wave.time <= start + SHOWN_CYCLES * benches.PERIOD)
+        cycles = (wave.time[inside] - start) / benches.PERIOD
+        axes[0, column].plot(cycles, wave.signals["out"][inside], linewidth=0.8)
+        axes[0, column].axhline(1.0, color="grey", linewidth=0.5, linestyle="--")
+        axes[0, column].set_title(f"I_pd = {label}")
+        axes[1, column].plot(cycles, wave.signals["d"][inside], linewidth=0.8, color="tab:red")
+        axes[1, column].set_xlabel("cycle")
+    axes[0, 0].set_ylabel("OUT (V)")
+    axes[1, 0].set_ylabel("D (V)")
+    figure.suptitle("Conversion at tt, schematic (signoff sim ratio --corner tt)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def bode(target):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for state, label in ((1, "packet connected"), (0, "packet not connected")):
+        data = np.loadtxt(LOOP / f"loop_packet_{state}.data")
+        # below about 10 Hz the DC-closing inductor of the bench shapes the curve
+        data = data[data[:, 0] >= 10]
+        frequency, decibels, degrees = data[:, 0], data[:, 1], data[:, 3]
+        gain.semilogx(frequency, decibels, label=label)
+        phase.semilogx(frequency, degrees, label=label)
+    gain.axhline(0, color="grey", linewidth=0.5)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("loop phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.legend(fontsize=8)
+    gain.set_title("Integrator loop at tt, schematic (signoff sim loop --corner tt)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "plots")
+    folder.mkdir(exist_ok=True)
+    conversion(folder / "conversion_tt.png")
+    bode(folder / "loop_tt.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,149 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lakelight import measure
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 200e-9
+VDD = 1.8
+VREF = 1.0
+NOMINAL_STEP = 2.5e-12 / 40e-12
+SIGNALS = ("clk", "d", "out", "sum", "vref", "supply")
+
+
+def synthetic(rise, step, cycles, sign=-1):
+    """An ideal charge-balancing loop: OUT moves by `rise` a cycle and a packet moves it by sign x step."""
+    times, clock, decision, out = [], [], [], []
+    level, fired = VREF - 0.01, False
+    for cycle in range(cycles):
+        start = 100e-9 + cycle * PERIOD
+        decide = level > VREF if sign < 0 else level < VREF
+        points = [
+            (start - 0.5e-9, 0, fired, level),
+            (start + 0.5e-9, VDD, fired, level + rise * 0.005),
+            (start + 99.5e-9, VDD, fired, level + rise * 0.5),
+            (start + 100.5e-9, 0, fired, level + rise * 0.5025),
+            (start + 103e-9, 0, fired, level + rise * 0.515),
+            (start + 104e-9, 0, decide, level + rise * 0.52),
+            (start + 108e-9, 0, decide, level + rise * 0.54),
+            (start + 128e-9, 0, decide, level + rise * 0.64 + sign * step * decide),
+        ]
+        for time, clk, d, value in points:
+            times.append(time)
+            clock.append(clk)
+            decision.append(VDD * d)
+            out.append(value)
+        level += rise + sign * step * decide
+        fired = decide
+    wave = {"clk": np.array(clock), "d": np.array(decision), "out": np.array(out)}
+    wave["sum"] = np.zeros(len(times))
+    wave["vref"] = np.full(len(times), VREF)
+    wave["supply"] = np.full(len(times), 2e-4)
+    return measure.Waveform(np.array(times), wave)
+
+
+def read(rise, step=NOMINAL_STEP, cycles=250):
+    return measure.reading(synthetic(rise, step, cycles + 40), 28, cycles, VDD)
+
+
+def rise_of(current_na):
+    return current_na * 1e-9 * PERIOD / 40e-12
+
+
+def test_known_answer():
+    value = read(0.05 * 0.8)
+    assert value.packets == pytest.approx(250 * 0.04 / NOMINAL_STEP, abs=1e-6)
+    assert value.count == pytest.approx(value.packets, abs=1.5)
+    assert value.step == pytest.approx(NOMINAL_STEP, rel=1e-9)
+    assert value.period == pytest.approx(PERIOD, rel=1e-9)
+
+
+def test_ratio_of_eight():
+    high, low = read(rise_of(8000)), read(rise_of(1000))
+    assert measure.ratio_error_pct(high, low, 8) < 1e-6
+
+
+def test_ratio_catches_a_factor_of_two():
+    high, low = read(rise_of(8000)), read(rise_of(2000))
+    assert measure.ratio_error_pct(high, low, 8) == pytest.approx(50, rel=1e-6)
+    assert measure.ratio_error_pct(low, high, 8) == pytest.approx(100 * (1 - 1 / 32), rel=1e-6)
+
+
+def test_packet_two_percent_off_nominal():
+    step = NOMINAL_STEP * 1.02
+    rise = rise_of(1000)
+    value = read(rise, step)
+    assert value.step == pytest.approx(step, rel=1e-9)
+    assert value.packets == pytest.approx(250 * rise / step, abs=1e-6)
+    with_nominal = value.count + value.residue / NOMINAL_STEP
+    assert abs(with_nominal - 250 * rise / step) > 1e-3
+
+
+def test_swapped_packet_sign_is_caught():
+    wave = synthetic(-rise_of(1000), NOMINAL_STEP, 290, sign=+1)
+    with pytest.raises(measure.MeasureError, match="sign"):
+        measure.reading(wave, 28, 250, VDD)
+
+
+@pytest.mark.parametrize("offset", [3.0, -2.0])
+def test_intercept(offset):
+    low = read(rise_of(100 + offset), cycles=200)
+    high = read(rise_of(1000 + offset), cycles=200)
+    assert measure.intercept_na(low, high, 100, 1000) == pytest.approx(offset, abs=1e-6)
+
+
+def test_window_longer_than_run():
+    wave = synthetic(rise_of(1000), NOMINAL_STEP, 100)
+    with pytest.raises(measure.MeasureError, match="clock cycles"):
+        measure.reading(wave, 28, 250, VDD)
+
+
+def test_window_without_fire_cycles():
+    wave = synthetic(0.0, NOMINAL_STEP, 290)
+    with pytest.raises(measure.MeasureError, match="fire and dump"):
+        measure.reading(wave, 28, 250, VDD)
+
+
+def test_missing_output(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no simulation output"):
+        measure.read_wrdata(tmp_path / "high.data", SIGNALS)
+
+
+def test_empty_output(tmp_path):
+    (tmp_path / "high.data").write_text("")
+    with pytest.raises(measure.MeasureError, match="no waveform"):
+        measure.read_wrdata(tmp_path / "high.data", SIGNALS)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.data", "not a number"),
+    ("truncated.data", "columns"),
+    ("nan.data", "not finite"),
+])
+def test_garbled_output(case, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(CASES / case, SIGNALS)
+
+
+def test_written_output_reads_back(tmp_path):
+    wave = synthetic(rise_of(1000), NOMINAL_STEP, 290)
+    columns = []
+    for name in SIGNALS:
+        columns += [wave.time, wave.signals[name]]
+    np.savetxt(tmp_path / "low.data", np.column_stack(columns), fmt="%.15e")
+    again = measure.read_wrdata(tmp_path / "low.data", SIGNALS)
+    value = measure.reading(again, 28, 250, VDD)
+    assert value.packets == pytest.approx(250 * rise_of(1000) / NOMINAL_STEP, abs=1e-6)
+
+
+def test_decisions_follow_out():
+    wave = synthetic(rise_of(8000), NOMINAL_STEP, 290)
+    assert measure.wrong_decisions(wave, 28, 250, VDD) == 0
+
+
+def test_wrong_decisions_counted():
+    wave = synthetic(rise_of(8000), NOMINAL_STEP, 290)
+    flipped = measure.Waveform(wave.time, dict(wave.signals, d=VDD - wave.signals["d"]))
+    assert measure.wrong_decisions(flipped, 28, 250, VDD) > 100
