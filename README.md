@@ -35,9 +35,9 @@ resistors and MIM low).
 
 | Quantity | Limit | tt | Worst corner | Source and command |
 |---|---|---|---|---|
-| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | RATIO_TT | RATIO_WORST | schematic, `signoff run` (ratio) |
-| Supply current at 8 uA | 500 uA at tt | SUPPLY_TT | | schematic, `signoff run` (ratio) |
-| Offset at 85 C, 6 mismatch samples | 5 nA | | OFFSET_WORST | schematic, `signoff run` (offset) |
+| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | 0.035% | 0.045% (ss) | schematic, `signoff run` (ratio) |
+| Supply current at 8 uA | 500 uA at tt | 308 uA | | schematic, `signoff run` (ratio) |
+| Offset at 85 C, 6 mismatch samples | 5 nA | | 0.028 nA (tt, 85 C; samples from -0.027 to 0.028) | schematic, `signoff run` (offset) |
 | Integrator loop gain (DC) | 60 dB | 79.3 | 72.1 (ss, OUT at 1.4 V) | schematic, `signoff run` (loop) |
 | Phase margin, packet on and off | 55 deg | 85.4 | 78.6 (ff) | schematic, `signoff run` (loop) |
 | Cint x wt | 10 mS (design rule) | 18.6 | 13.8 (ss) | schematic, `signoff sim ... loop` |
@@ -45,11 +45,12 @@ resistors and MIM low).
 | Cref settling at the end of P1 | 0.01% (design rule) | 0.00006% | 0.0020% (ss) | schematic, `signoff sim ... dac_settle` |
 | CLK fall to D, controller path as kit cells | 3 ns | 0.74 ns | 1.28 ns (ss) | schematic, `signoff run` (fire_timing) |
 | D settled before P2 moves | 1 ns | 4.4 ns | 3.6 ns (ff) | schematic, `signoff run` (fire_timing) |
-| SUM when S_fire opens, 8 uA / 1 uA | none | VSUM_TT | | schematic, `signoff sim ... ratio` |
+| SUM when S_fire opens, 8 uA / 1 uA | none | -0.45 mV / -0.066 mV | | schematic, `signoff sim ... ratio` |
 
-One 250-cycle whole-circuit run at tt takes CPU_MINUTES CPU minutes, from
-settled initial conditions (`cpu_minutes_per_run`, `signoff sim ... ratio --corner tt`).
-One run of CI (`.ci/run`) took CI_MINUTES minutes of wall time on 8 cores.
+One 250-cycle whole-circuit run at tt takes 3.9 CPU minutes from settled
+initial conditions (`cpu_minutes_per_run` of the ratio bench in `signoff run`,
+with reltol = 1e-4). One run of CI (`.ci/run` in a fresh clone) took 9.9
+minutes of wall time on 8 cores, of which `signoff run -j 4` took 9.2.
 
 The real-number model, the linearity row, the controller with its flow, and the
 drawn core are not built yet. signoff/pending lists them with every other open
