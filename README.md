@@ -87,8 +87,8 @@ is SIGNOFF OPEN.
 
 | Cell | Ports | Content |
 |---|---|---|
-| lakelight_bias | VDD VSS VBP | beta multiplier with a poly resistor and a latching start-up that turns itself off; a pfet W=4 L=1 at VBP carries 5 uA at tt |
-| lakelight_ota | VDD VSS INP INN OUT VBP | two-stage Miller OTA, ground-sensing pfet pair at gm/ID 15, 280 uA at tt |
+| lakelight_bias | VDD VSS VBP | beta multiplier with a poly resistor and a latching start-up that turns itself off; a pfet W=4 L=1 at VBP carries 5.03 uA at tt (schematic, `signoff sim ... startup`, unit_ua) |
+| lakelight_ota | VDD VSS INP INN OUT VBP | two-stage Miller OTA, ground-sensing pfet pair sized at gm/ID 15 from the tables of design/gmid.py, 280 uA at tt (schematic, `signoff sim ... ota`) |
 | lakelight_dac | VDD VSS VREF SUM P1 P1B FIRE FIREB DUMP | Cref as two 1.25 pF MIM units, S_ref, the S_fire T-switch with its clamp, S_dump |
 | lakelight_core | VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP | OTA, DAC and Cint (32 MIM units); the part to be drawn |
 | lakelight_comparator | VDD VSS INP INN CLK Q | StrongARM with kickback cancellation and a NAND SR latch |
