@@ -1,14 +1,18 @@
 CONFIG := signoff/lakelight.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup build test signoff pytest demo plots gmid clean
+.PHONY: all setup build test signoff pytest demo plots gmid layout clean
 
 all: build
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest matplotlib
 
-build: setup gmid
+build: setup gmid layout
+
+layout:
+	$(KLAYOUT_PYTHON) layout/lakelight_core.py build/layout/lakelight_core.gds
 
 gmid:
 	$(PYTHON) design/gmid.py --out build/gmid

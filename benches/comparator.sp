@@ -1,6 +1,4 @@
 lakelight comparator at 5 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/lakelight_comparator.spice
 
 .param vdd=1.8
 

@@ -1,7 +1,4 @@
 lakelight decision timing: CLK fall to D against the first move of FIREB or DUMP
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/lakelight_comparator.spice
-.include ../spice/lakelight_phases.spice
 .include decision_path.spice
 .param vdd=1.8
 

@@ -1,9 +1,4 @@
 lakelight integrator loop gain
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/lakelight_bias.spice
-.include ../spice/lakelight_ota.spice
-.include ../spice/lakelight_dac.spice
-.include ../spice/lakelight_core.spice
 
 .param vdd=1.8
 .param packet=1 level=1.0

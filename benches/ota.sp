@@ -1,7 +1,4 @@
 lakelight integrator ota open loop
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/lakelight_bias.spice
-.include ../spice/lakelight_ota.spice
 
 .param vdd=1.8
 .param level=1.0

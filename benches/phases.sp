@@ -1,6 +1,4 @@
 lakelight phase generator at 5 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/lakelight_phases.spice
 
 .param vdd=1.8
 

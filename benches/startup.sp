@@ -1,7 +1,4 @@
 lakelight bias start-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/lakelight_bias.spice
-.include ../spice/lakelight_ota.spice
 
 .param vdd=1.8
 

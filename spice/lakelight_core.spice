@@ -4,10 +4,6 @@ xota VDD VSS VSS IN OUT VBP lakelight_ota
 xdac VDD VSS VREF IN P1 P1B FIRE FIREB DUMP lakelight_dac
 xcint OUT IN lakelight_cint
 
-* wire load estimates
-csum IN VSS 10f
-cout OUT VSS 20f
-
 .ends
 
 * 32 units of 1.25 pF, the unit of cref: 40 pF

@@ -20,7 +20,4 @@ XMF3 middle FIREB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 a
 * s_dump, same device as XMF1 so plate_a sees the same junctions in fire and dump cycles
 XMD1 plate_a DUMP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimate on plate_a
-cwire plate_a VSS 10f
-
 .ends
