@@ -3,6 +3,9 @@ lakelight integrator loop gain
 .param vdd=1.8
 .param packet=1 level=1.0
 
+* loads of the open copy: wire estimates, replaced by the extracted ones once the core is drawn
+.param sum_load=10f out_load=20f sum_out_load=0
+
 * supply and reference
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
@@ -28,15 +31,15 @@ lservo out servo 1g
 vservo servo in {level}
 
 * The loop is opened at out on a copy of the core built from its own cells, because OUT is one net inside lakelight_core.
-* Wire loads below repeat those of lakelight_core.
 xbias_open vdd 0 vbp_open lakelight_bias
 xota vdd 0 0 sum drive vbp_open lakelight_ota
 vinject load drive dc 0 ac 1
 iinject 0 load dc 0 ac 0
-xdac vdd 0 vref sum p1 p1b fire fireb dump lakelight_dac
+xdac vdd 0 vref sum p1 p1b fire fireb dump lakelight_dac_open
 xcint load sum lakelight_cint
-csum sum 0 10f
-cout load 0 20f
+csum sum 0 {sum_load}
+cout load 0 {out_load}
+csum_out load sum {sum_out_load}
 ccomparator_open load 0 20f
 ipd_open sum 0 0
 cpd_open sum 0 1p

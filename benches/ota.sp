@@ -1,4 +1,5 @@
 lakelight integrator ota open loop
+.include ../spice/lakelight_ota.spice
 
 .param vdd=1.8
 .param level=1.0

@@ -60,7 +60,7 @@ First review
        8.75 uA for a true 10 uA, and no overrange is flagged.
      - Serious
      - The controller also flags overrange when D stays 1 for more than 32
-       cycles in a row.
+       cycles in a row. PR1 lowers the threshold to 16.
      - Controller bench, half-window overload (not built yet)
    * - DR6
      - A residue converted with the nominal Cint/Cref carries the real
@@ -83,7 +83,8 @@ First review
        so plate A swings by VREF + OUT/A0.
      - Minor
      - Corrected in the model's equations.
-     - ``model_agreement`` (not built yet)
+     - The project row on the model's ratio error against the
+       transistors', and its planted fault (PR4, not built yet)
    * - DR9
      - The first window after a reset with light present carries about 4 extra
        counts, the charge drawn while the loop was held.
@@ -190,3 +191,140 @@ and timed in OpenSTA for these cases.
      - The benches release RST_N at a CLK rise. The controller will
        synchronise its deassertion to the falling clock edge.
      - Whole-circuit benches; controller reset test (not built yet)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms, CI was run in a fresh
+clone, and whole-circuit cases were run at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The bias start-up latched off and did not re-arm. Whole circuit at ss
+       with 5 uA in: the supply falls to 0 V in 1 us, stays there 2 us and
+       returns in 1 us. 190 cycles later no packet has fired, the supply
+       draws 25 uA, OUT is stuck at 0.37 V and SUM at -0.63 V. The same dip
+       recovers at tt.
+     - Serious
+     - The latch is replaced by a sense device that copies the NMOS diode
+       against a weak PMOS stack that is never switched off, so the injector
+       turns on whenever the loop current collapses. The stack draws 32 to
+       98 nA, under 0.5% of the bias current at every corner.
+     - ``rearm`` row at every corner (dips to 0 V for 2 us, to 0.4 V and to
+       0.8 V for 10 us). The whole-circuit dip at ss is run once in
+       doc/crossings.rst.
+   * - FC2
+     - The packet kick at SUM (93 mV at tt, 108 mV at ff, against a budget of
+       56 mV) and the brown-out were recorded outside the project.
+     - Minor
+     - Both are written in doc/failures.rst. The kick is 80 to 109 mV over
+       the corners (extracted core). It is harmless to the packet, which
+       depends only on where plate A starts and ends: no junction on SUM
+       conducts, SUM is back within microvolts by the end of P2, and the
+       kick is the same at 10 nA and 10 uA.
+     - ``core`` prints ``kick_mv`` and ``sum_p2_end_mv`` at every corner
+   * - FC3
+     - The decks named the kit by an absolute path on one machine. signoff
+       drops those lines, so they served only a hand run there.
+     - Minor
+     - The lines are gone. signoff supplies the models and the kit's cells.
+     - Reading the decks
+   * - FC4
+     - The DAC's settling bench loaded it with an ideal integrator (40 pF and
+       100 Ohm to a source) instead of its next stage.
+     - Minor
+     - ``dac_settle`` is dropped. S_ref settling is read inside the real core.
+     - ``core`` prints ``sref_settle_pct``
+   * - FC5
+     - Once the core is drawn, the loop bench's open copy of the core would
+       still carry the schematic's wire-load estimates, while the rows that it
+       guards claim transistors with their loads.
+     - Serious for the extracted rows
+     - The loop bench is a command bench. It reads the extracted netlist of
+       lakelight_core and gives its open copy the wiring capacitance found
+       there on SUM, on OUT, between the two and on plate A.
+     - ``loop``, which prints the loads that it used
+   * - FC6
+     - ``make demo``, the first command a new user runs, printed its readings
+       and then failed with make's Error 1, because a row of the same bench
+       was not measured yet.
+     - Minor
+     - ``make demo`` runs the ratio bench through ``signoff sim``, reads its
+       waveforms again, exits 0 when the circuit converts, and ends with the
+       count, residue and reading at 8 uA and 1 uA and their ratio.
+     - Running ``make demo`` in a fresh clone
+
+Review of the plan for the drawn core, the model and the controller
+-------------------------------------------------------------------
+
+One reviewer with no part in the plan read the specification, the plan and the
+next two stages of work by hand. Each finding was checked against the
+netlists and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR1
+     - A short overload loses charge without overrange. At tt, 1 uA with a
+       burst of 100 uA for 12 cycles rails OUT within 1.5 cycles, and from
+       the third cycle SUM sits on its junctions at about -0.6 V. On the whole
+       circuit (schematic, tt, 250 cycles) the 12-cycle burst lost 62 of 114
+       packets with a longest run of D = 1 of 35. An 8-cycle burst lost 34 of
+       83 packets with a longest run of 31, under a threshold of 32, so that
+       window would read low with valid set and no flag. A model with no rail
+       and no clamp cannot show it.
+     - Serious
+     - overrange after more than 16 cycles of D = 1 in a row, counted across
+       windows, or a saturated count. The model gets OUT's rails and SUM's
+       clamp.
+     - Controller bench with the 8- and 12-cycle bursts, and one
+       whole-circuit run of the burst beside the model's count (not built
+       yet)
+   * - PR2
+     - A bound of 2.5 ns on clk fall to fire at ss_n40C_1v60 leaves 0.37 ns
+       over the stand-in path's 2.03 ns plus 5% derate. The routed flop's
+       extra load and a deeper clock tree can take 0.5 ns or more and fail
+       the slow setup row. The bound is also about four times tighter than
+       the circuit needs, because OpenSTA reads the path about 1.6 times
+       longer than ngspice and fire_margin at ss is 6.3 ns.
+     - Serious
+     - The SDC bound at each corner comes from fire_margin at that corner,
+       converted to the timer's scale by timing the same path in both tools.
+       The decision flop drives fire through its own buffer and the counter
+       through another.
+     - The flow bench's slack rows, and fire_margin with the routed path
+       (not built yet)
+   * - PR3
+     - LVS of the drawn core fails on the estimated wire load at plate A that
+       stayed in the DAC's subcircuit, because ideal elements fail LVS, so
+       the extracted ratio and offset would never run. Removing it alone
+       would also strip plate A's load from the loop bench's schematic copy.
+     - Blocks the drawn core
+     - Every wire-load estimate inside the core's hierarchy (SUM and OUT in
+       the core, plate A in the DAC) has left the cells. The loop bench adds
+       the extracted capacitances from its own side.
+     - LVS in signoff/lakelight_core.toml, and ``loop``
+   * - PR4
+     - model_agreement (0.5% on the 8:1 ratio) cannot see a model without
+       the tracking term (a ratio error of 0 against the transistors' 0.030
+       to 0.045%) or with DR8's sign flipped (0.001% of the ratio), so DR8's
+       coverage claim did not hold.
+     - Minor, but a false coverage claim
+     - A project row holds the model's ratio error to the transistors' within
+       0.01 percentage points at every corner. A planted model fault that
+       drops the tracking term must fail it.
+     - That row and its fault (not built yet)

@@ -16,7 +16,8 @@ One NMOS from VDD to the NMOS gate line did not start the bias at ss
 The first latch came up in its off state
    The sense node coupled up faster than the latch node, which carries about
    120 fF of long-gate load, so the start-up never fired at any corner. MOS
-   capacitors to VDD and VSS now set the latch's power-up state.
+   capacitors to VDD and VSS then set the latch's power-up state. The latch
+   itself was replaced after the brown-out failure below.
 
 Long start-up devices with no model
    An nfet of L = 30 um has no model bin, and L = 20 um stops at ss with
@@ -26,6 +27,30 @@ Trapezoidal ringing read as a start-up error
    With a 1 us supply ramp the bias current alternated between 10.5 and
    16.2 uA from one time step to the next, which read as 2.3% at ss. The
    startup bench averages the current over 1 us windows at 30 us and 300 us.
+
+The latch start-up did not re-arm after a brown-out
+   Once its sense node was high, nothing pulled it down when the loop current
+   collapsed. On the whole circuit at ss, a dip of the supply to 0 V for 2 us
+   left the bias and the converter dead 190 cycles later, and the ``rearm``
+   bench gives 98.4% at tt (dip to 0.4 V) and 100% on every dip at ss with
+   that circuit. The latch is replaced by a sense device that copies the NMOS
+   diode (XMS2) against a weak PMOS stack that is never switched off, so the
+   injector XMS1 turns on whenever the loop current falls below about 0.3 to
+   0.6 uA in the diode.
+
+A sense stack gated from vbn started slowly and hid the planted fault
+   Six L = 16 um pfets with their gates on vbn drew only 20 nA at ff, but at
+   ss and -40 C vbn sits near 0.5 V with the loop off, so the stack was weak
+   and the bias reached half current only at 20 us. The stack's gate channel
+   also coupled the supply ramp into the loop, which then started by itself
+   at tt and ff, so the bias started with XMS1 cut and the fault
+   ``no_startup`` no longer failed. The gates are on VSS, twelve devices keep
+   the standing current under 0.5% of the bias, and a MOS capacitor from VDD
+   lifts the start node on a fast supply edge.
+
+Without the start node's capacitor the start-up was slow at ss
+   The stack alone took 14.3 us to bring the bias to half current at ss
+   against 10.4 us with XMS15.
 
 OTA and core
 ------------
@@ -63,6 +88,18 @@ Parallel gate fingers given as one wide device
    because the kit's model bins by finger width. Every VBP mirror is given as
    4 um fingers (nf equal to the number of units).
 
+The packet kick at SUM is over its budget
+   The plan budgeted 56 mV assuming that OUT holds still when S_fire closes,
+   but OUT jumps with SUM in the first nanosecond (+86 mV at tt) before the
+   OTA pulls it back. The ``core`` bench reads 80 to 109 mV over the corners
+   and 68 to 127 mV at the crossings. No input device turns off, but up to
+   85% of the tail is steered (ff, -40 C). The kick is left as it is because
+   the packet depends only on where plate A starts and ends. SUM stays
+   between -12 mV and +127 mV, so no junction on SUM conducts, it is back
+   within 5 uV of its value before the fire at the end of P2, and the kick is
+   the same at 10 nA and 10 uA, so ``packet_growth`` follows the SUM lag
+   (I_pd/Cint)/wt alone to within 0.002 points.
+
 Comparator and phases
 ---------------------
 
@@ -97,6 +134,23 @@ The kit hides ngspice's min and max
 Benches
 -------
 
+OUT read 1 ns before the clock edge was still ringing in the core bench
+   S_fire opening leaves the loop ringing, so 1 ns before the CLK rise SUM sat
+   at +41 uV instead of its settled -9 uV, and a fire after a dump read 51 uV
+   differently on OUT from a fire after a fire. ``packet_growth`` came out
+   0.034% instead of 0.056% at tt. The ``core`` bench reads OUT 5 ns after
+   the edge, where the difference is about 1 uV. The ratio measurement
+   (lakelight/measure.py) still samples 1 ns before the edge, which moves
+   the ratio by about 0.004% through the packet step that scales the
+   residue. It is left 1 ns before the edge, ahead of the comparator's own
+   kick at the edge in the whole circuit. A later sample point was not tried
+   there.
+
+A measure keeps seven digits
+   ngspice's meas results keep 7 significant digits, 0.1 uV on a 1 V node.
+   The ``core`` bench measures OUT - 1 V and plate A's shortfall as vectors of
+   their own.
+
 Reset released on the active clock edge
    The first whole-circuit deck released RST_N at a CLK fall, which is the
    decision flop's active edge. RST_N now rises at a CLK rise in every bench.
@@ -109,3 +163,43 @@ A coarse time step let the StrongARM resolve the wrong way
    alone did not show it. reltol = 1e-4 is set for every run, which cost about
    30% more time points, and the ratio bench now counts decisions that
    contradict OUT by more than 2 mV (row ``decisions``, at most 0).
+
+Layout
+------
+
+Input-pair dummies with their gates on VDD failed LVS
+   LVS drops a dummy only when its drain, gate and source share one net, so
+   dummies with the gate on VDD and the rest on tail counted as extra pfets.
+   The dummy fingers now have gate, source and drain all on tail.
+
+Mirror end dummies failed LVS for the same reason
+   With the gate on VSS and source and drain on the mirror node they were
+   extra devices. The mirror is interdigitated ABBA without end dummies.
+
+A via4 beside a MIM's via3 broke Magic's rules
+   Magic reported "MiM cap contact width < 0.32um" where a via4 landed next to
+   the capacitor's via3 grid. The via3 grid is kept 1.5 um clear of every
+   via4.
+
+Contact strips over bare field passed every check
+   A row helper drew 41 contact strips for 20 fingers of the second stage's
+   current source. Neither DRC deck nor LVS flags a contact over field, and
+   the extra strips only joined buses. The helper now asserts its strip count,
+   and the PMOS ring shrank from about 57 um to 30 um wide.
+
+Plate A couples 22 fF to OUT
+   Shortening plate A's met5 route over Cint from about 190 um to about 50 um
+   left 22 fF, most of it side and fringe coupling between the Cref and Cint
+   plates. It is open. ``packet_growth`` on the extracted core (the ``core``
+   bench) is the run that would show its effect on the packet.
+
+Magic adds 4.2% to every MIM capacitor
+   In the extracted netlist every MIM unit carries a second capacitance
+   between its plates, Magic's 84.03 aF/um2 of met4 over met3 times the capm
+   area: 52.9 fF on a 24.85 um unit, and still 53.9 fF with met4 cut down to
+   small pads. Cint therefore reads about 41.7 pF, Cref about 2.6 pF and the
+   Miller capacitor about 1.22 pF. The extra charge is the same share of Cint
+   and Cref, so the packet count and the ratio rows do not move to first
+   order, while the packet step on OUT is the same and the OTA's unity-gain
+   frequency reads about 4% low. The extracted rows are judged on this
+   netlist as it is.

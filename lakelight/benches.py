@@ -1,4 +1,4 @@
-"""Whole-circuit command benches: ratio and offset.
+"""Command benches: the whole-circuit ratio and offset runs, and the loop of the core.
 
 signoff runs `python3 -m lakelight.benches NAME` once for each corner and sample,
 with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. The runs of one bench
@@ -7,6 +7,7 @@ go in parallel, one ngspice process each.
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -21,6 +22,7 @@ PERIOD = 200e-9
 FIRST_RISE = 100e-9
 RESET_CYCLES = 2
 WARMUP_CYCLES = 26
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 SIGNALS = ("clk", "d", "out", "sum", "vref", "supply")
 
 DECK = """\
@@ -28,10 +30,10 @@ DECK = """\
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/lakelight.spice"
-.include "{root}/benches/decision_path.spice"
+.include "{root}/benches/{decision_path}.spice"
 
 * supply, reference and clock sources
-vsupply supply_source 0 {vdd}
+vsupply supply_source 0 {supply}
 rsupply supply_source vdd 1
 vreference reference_source 0 1.0
 rreference reference_source vref 10
@@ -70,7 +72,7 @@ def environment(name):
     return value
 
 
-def write_deck(folder, name, ipd, cycles):
+def write_deck(folder, name, ipd, cycles, supply=None, decision_path="decision_path"):
     """A deck of one run, and the wrdata file that it will write."""
     vdd = float(environment("SIGNOFF_VDD"))
     edges = RESET_CYCLES + WARMUP_CYCLES + cycles + 1
@@ -78,7 +80,8 @@ def write_deck(folder, name, ipd, cycles):
     output = folder / f"{name}.data"
     output.unlink(missing_ok=True)
     text = DECK.format(
-        name=name, ipd=ipd, ipd_na=ipd * 1e9, cycles=cycles, root=ROOT, vdd=vdd,
+        name=name, ipd=ipd, ipd_na=ipd * 1e9, cycles=cycles, root=ROOT, vdd=vdd, supply=supply or vdd,
+        decision_path=decision_path,
         header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
         clock_delay=FIRST_RISE - 0.5e-9, reset_end=FIRST_RISE + RESET_CYCLES * PERIOD - 1e-9,
         reset_rise=FIRST_RISE + RESET_CYCLES * PERIOD,
@@ -130,10 +133,10 @@ def sum_at_fire_end(wave, value, guard=1e-9):
     return float(np.mean(np.interp(edges[fired], wave.time, wave.signals["sum"])))
 
 
-def ratio():
+def ratio(decision_path="decision_path"):
     folder = Path(environment("SIGNOFF_DIR"))
     cycles = 250
-    runs = {name: write_deck(folder, name, ipd, cycles) for name, ipd in (("high", 8e-6), ("low", 1e-6))}
+    runs = {name: write_deck(folder, name, ipd, cycles, decision_path=decision_path) for name, ipd in (("high", 8e-6), ("low", 1e-6))}
     cpu = simulate(runs.values())
     (high_wave, high, high_wrong), (low_wave, low, low_wrong) = (read_run(runs[name][1], cycles) for name in ("high", "low"))
 
@@ -146,7 +149,38 @@ def ratio():
     print(f"vsum_fire_1ua_mv = {sum_at_fire_end(low_wave, low) * 1e3:.6g}")
     print(f"ratio_8_to_1 = {high.packets / low.packets:.6g}")
     print(f"wrong_decisions = {high_wrong + low_wrong}")
+    vdd = float(environment("SIGNOFF_VDD"))
+    delays = np.concatenate([measure.clock_fall_to_d(wave, vdd) for wave in (high_wave, low_wave)])
+    print(f"clk_fall_to_d_ns = {np.max(delays) * 1e9:.4g}")
     print(f"cpu_minutes_per_run = {cpu / 2 / 60:.4g}")
+
+
+def brownout():
+    """5 uA in, and the supply dips to 0 V (1 us edges, 2 us at 0 V) after 40 cycles of the window."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    before, dip, after = 40, 20, 190
+    first = RESET_CYCLES + WARMUP_CYCLES
+    fall = FIRST_RISE + (first + before) * PERIOD + PERIOD / 4
+    supply = f"pwl(0 {vdd} {fall:.6g} {vdd} {fall + 1e-6:.6g} 0 {fall + 3e-6:.6g} 0 {fall + 4e-6:.6g} {vdd})"
+    deck, output = write_deck(folder, "brownout", 5e-6, before + dip + after, supply=supply)
+    simulate([(deck, output)])
+
+    wave = measure.read_wrdata(output, SIGNALS)
+    edges = measure.rising_edges(wave.time, wave.signals["clk"], vdd / 2)
+    fired = np.interp(edges - 1e-9, wave.time, wave.signals["d"]) > vdd / 2
+    back = first + before + dip
+    resumed = np.nonzero(fired[back:])[0]
+    if not len(resumed):
+        sys.exit("brownout: no packet after the supply came back")
+    start = measure.reading(wave, first, before, vdd)
+    end = measure.reading(wave, first + before + dip + after - 100, 100, vdd)
+    density_before, density_end = start.packets / before, end.packets / 100
+    print(f"cycles_to_first_packet = {resumed[0]}")
+    print(f"density_before = {density_before:.5g}")
+    print(f"density_last_100 = {density_end:.5g}")
+    print(f"recovery_error_pct = {abs(density_end / density_before - 1) * 100:.4g}")
+    print(f"supply_ua_last_100 = {mean_between(wave, 'supply', edges[back + after - 100], edges[back + after]) * 1e6:.5g}")
 
 
 def offset():
@@ -161,12 +195,123 @@ def offset():
     print(f"packets_1ua = {high.packets:.6g}")
 
 
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_value(word):
+    """A SPICE number such as 1.5f, 2e-15 or 3.2fF, in SI units."""
+    body = word.lower().rstrip("f") if word.lower().endswith("ff") else word.lower()
+    try:
+        return float(body)
+    except ValueError:
+        pass
+    if body and body[-1] in UNITS:
+        try:
+            return float(body[:-1]) * UNITS[body[-1]]
+        except ValueError:
+            pass
+    raise measure.MeasureError(f"{word!r} is not a capacitance")
+
+
+def subcircuit(text, name):
+    """The element lines of one subcircuit, with continuation lines joined."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == name
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            if words[0] == "+" and lines:
+                lines[-1] += " " + " ".join(words[1:])
+            else:
+                lines.append(line.strip())
+    if not lines:
+        raise measure.MeasureError(f"the netlist has no subcircuit {name}")
+    return lines
+
+
+def core_parasitics(text):
+    """Wiring capacitance on SUM (port IN), on OUT, between the two and on plate A, from the core's extracted netlist.
+
+    Returns None for a schematic core, which carries no wiring capacitance.
+    """
+    loads = {"sum": 0.0, "out": 0.0, "sum_out": 0.0, "plate": 0.0}
+    found = False
+    for line in subcircuit(text, "lakelight_core"):
+        words = line.split()
+        if words[0][0].lower() != "c":
+            continue
+        found = True
+        nets, value = {words[1], words[2]}, spice_value(words[3])
+        if nets == {"IN", "OUT"}:
+            loads["sum_out"] += value
+        elif "IN" in nets:
+            loads["sum"] += value
+        elif "OUT" in nets:
+            loads["out"] += value
+        elif any(net.lower().endswith("plate_a") for net in nets):
+            loads["plate"] += value
+    return loads if found else None
+
+
+def loop():
+    """The loop deck on a copy of the core that carries the core's own wiring capacitance at SUM, OUT and plate A."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    loads = core_parasitics(netlist.read_text())
+    extracted = loads is not None
+    if not extracted:
+        loads = {"sum": 10e-15, "out": 20e-15, "sum_out": 0.0, "plate": 10e-15}
+
+    dac = (ROOT / "spice/lakelight_dac.spice").read_text()
+    if ".subckt lakelight_dac " not in dac:
+        sys.exit("spice/lakelight_dac.spice has no subcircuit lakelight_dac")
+    dac = dac.replace(".subckt lakelight_dac ", ".subckt lakelight_dac_open ")
+    dac = dac.replace("\n.ends", f"\ncplate plate_a VSS {loads['plate']:.6g}\n.ends")
+    (folder / "open_dac.spice").write_text(dac)
+
+    deck = (ROOT / "benches/loop.sp").read_text()
+    estimate = ".param sum_load=10f out_load=20f sum_out_load=0"
+    if estimate not in deck:
+        sys.exit("benches/loop.sp has no line for the loads of its open copy")
+    deck = deck.replace(estimate, f".param sum_load={loads['sum']:.6g} out_load={loads['out']:.6g} sum_out_load={loads['sum_out']:.6g}")
+    title, body = deck.split("\n", 1)
+    includes = [environment("SIGNOFF_HEADER"), str(netlist), folder / "open_dac.spice",
+                ROOT / "spice/lakelight_ota.spice", ROOT / "spice/lakelight_core.spice"]
+    (folder / "loop.sp").write_text(title + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body)
+
+    log = folder / "loop.log"
+    with log.open("w") as stream:
+        if subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT).returncode:
+            sys.exit(f"ngspice failed on {folder / 'loop.sp'}; see {log}")
+    figures = [FIGURE.match(line.strip()) for line in log.read_text().splitlines()]
+    figures = [match.groups() for match in figures if match]
+    if not any(name == "pm_deg" for name, _ in figures):
+        sys.exit(f"the loop deck printed no phase margin; see {log}")
+    for name, value in figures:
+        print(f"{name} = {value}")
+    print(f"loads_extracted = {int(extracted)}")
+    for name, value in loads.items():
+        print(f"{name}_load_ff = {value * 1e15:.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("ratio", "offset"))
-    bench = parser.parse_args().bench
+    parser.add_argument("bench", choices=("ratio", "offset", "loop", "brownout"))
+    parser.add_argument("--decision-path", default="decision_path",
+                        help="the file under benches/ that closes DEC to D (ratio only)")
+    arguments = parser.parse_args()
     try:
-        {"ratio": ratio, "offset": offset}[bench]()
+        if arguments.bench == "ratio":
+            ratio(arguments.decision_path)
+        else:
+            {"offset": offset, "loop": loop, "brownout": brownout}[arguments.bench]()
     except measure.MeasureError as error:
         sys.exit(f"{bench}: {error}")
 

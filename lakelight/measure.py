@@ -75,6 +75,26 @@ def rising_edges(time, clock, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_edges(time, clock, threshold):
+    """Times at which the clock crosses the threshold downwards, interpolated."""
+    return rising_edges(time, -clock, -threshold)
+
+
+def clock_fall_to_d(wave, vdd, window=50e-9):
+    """Delays from each falling clock edge to a change of D within `window` after it."""
+    falls = falling_edges(wave.time, wave.signals["clk"], vdd / 2)
+    d = wave.signals["d"]
+    changes = np.concatenate([rising_edges(wave.time, d, vdd / 2), falling_edges(wave.time, d, vdd / 2)])
+    delays = []
+    for fall in falls:
+        after = changes[(changes > fall) & (changes < fall + window)]
+        if len(after):
+            delays.append(after.min() - fall)
+    if not delays:
+        raise MeasureError("D never changes after a falling clock edge")
+    return np.array(delays)
+
+
 def reading(wave, first_cycle, cycles, vdd, guard=1e-9):
     """The reading over `cycles` clock cycles from rising edge number `first_cycle` on.
 

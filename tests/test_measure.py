@@ -147,3 +147,34 @@ def test_wrong_decisions_counted():
     wave = synthetic(rise_of(8000), NOMINAL_STEP, 290)
     flipped = measure.Waveform(wave.time, dict(wave.signals, d=VDD - wave.signals["d"]))
     assert measure.wrong_decisions(flipped, 28, 250, VDD) > 100
+
+
+
+def delayed_decision(wave, cycle, extra):
+    """The synthetic run with D of one cycle moving `extra` later."""
+    time = wave.time.copy()
+    start = 100e-9 + cycle * PERIOD
+    for offset in (103e-9, 104e-9):
+        time[np.argmin(np.abs(time - (start + offset)))] += extra
+    return measure.Waveform(time, wave.signals)
+
+
+def test_clock_fall_to_d():
+    wave = synthetic(rise_of(4000), NOMINAL_STEP, 60)
+    # the synthetic clock crosses half the supply 100 ns into a cycle and D 103.5 ns in
+    assert measure.clock_fall_to_d(wave, VDD) == pytest.approx(3.5e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("cycle", [5, 50])
+def test_clock_fall_to_d_keeps_the_late_one(cycle):
+    wave = synthetic(rise_of(6000), NOMINAL_STEP, 60)
+    late = delayed_decision(wave, cycle, 3e-9)
+    delays = measure.clock_fall_to_d(late, VDD)
+    assert np.max(delays) == pytest.approx(6.5e-9, abs=1e-12)
+    assert np.min(delays) == pytest.approx(3.5e-9, abs=1e-12)
+
+
+def test_clock_fall_to_d_without_decisions():
+    wave = synthetic(0.0, NOMINAL_STEP, 60)
+    with pytest.raises(measure.MeasureError, match="never changes"):
+        measure.clock_fall_to_d(wave, VDD)
