@@ -2,6 +2,7 @@ CONFIG := signoff/lakelight.toml
 CORE_CONFIG := signoff/lakelight_core.toml
 CROSSINGS := ss_cold_rc_typical,ff_hot_low_supply,ss_rc_low,ff_rc_high
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all setup build test signoff pytest demo plots gmid layout crossings clean
@@ -24,8 +25,8 @@ test: build signoff pytest
 	@cat signoff/pending
 
 signoff:
-	signoff run -j 4 $(CORE_CONFIG)
-	signoff run -j 4 $(CONFIG)
+	signoff run -j $(JOBS) $(CORE_CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -43,11 +44,11 @@ plots: setup layout
 # every step runs, and the target fails at the end if any of them failed
 crossings: setup layout
 	@mkdir -p build/crossings; rm -f build/crossings/failed
-	signoff sim design/crossings.toml startup rearm loop comparator phases fire_timing --corner $(CROSSINGS) -j 4 --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || echo blocks >> build/crossings/failed
-	signoff sim design/crossings_core.toml core --corner $(CROSSINGS) -j 4 --out build/crossings/core > build/crossings/core.log 2>&1 || echo core >> build/crossings/failed
+	signoff sim design/crossings.toml startup rearm loop comparator phases fire_timing --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || echo blocks >> build/crossings/failed
+	signoff sim design/crossings_core.toml core --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/core > build/crossings/core.log 2>&1 || echo core >> build/crossings/failed
 	signoff sim design/crossings.toml ratio_late --corner ff -j 2 --out build/crossings/late > build/crossings/late.log 2>&1 || echo late >> build/crossings/failed
 	signoff sim design/crossings.toml brownout --corner ss -j 1 --out build/crossings/brownout > build/crossings/brownout.log 2>&1 || echo brownout >> build/crossings/failed
-	signoff sim design/crossings.toml ratio --corner tt --samples 3 -j 4 --out build/crossings/mismatch > build/crossings/mismatch.log 2>&1 || echo mismatch >> build/crossings/failed
+	signoff sim design/crossings.toml ratio --corner tt --samples 3 -j $(JOBS) --out build/crossings/mismatch > build/crossings/mismatch.log 2>&1 || echo mismatch >> build/crossings/failed
 	@cat build/crossings/*.log
 	@if [ -s build/crossings/failed ]; then echo "crossing runs with a failed row or run: $$(cat build/crossings/failed)"; exit 1; fi
 
