@@ -314,7 +314,7 @@ def main():
         else:
             {"offset": offset, "loop": loop, "brownout": brownout}[arguments.bench]()
     except measure.MeasureError as error:
-        sys.exit(f"{bench}: {error}")
+        sys.exit(f"{arguments.bench}: {error}")
 
 
 if __name__ == "__main__":

@@ -62,9 +62,14 @@ def read_wrdata(path, names):
     time = table[:, 0]
     if np.any(table[:, 0::2] != time[:, None]):
         raise MeasureError(f"{path}: the signals do not share one time axis")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return Waveform(time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)})
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # steps shorter than the printed precision repeat a time stamp, and the last point of each repeat is kept
+    table = table[np.append(step > 0, True)]
+    if len(table) < 2:
+        raise MeasureError(f"{path}: no waveform in the simulation output")
+    return Waveform(table[:, 0], {name: table[:, 2 * index + 1] for index, name in enumerate(names)})
 
 
 def rising_edges(time, clock, threshold):

@@ -138,6 +138,34 @@ def test_written_output_reads_back(tmp_path):
     assert value.packets == pytest.approx(250 * rise_of(1000) / NOMINAL_STEP, abs=1e-6)
 
 
+def written(tmp_path, wave, name="low.data"):
+    columns = []
+    for signal in SIGNALS:
+        columns += [wave.time, wave.signals[signal]]
+    table = np.column_stack(columns)
+    return tmp_path / name, table
+
+
+def test_repeated_time_stamps(tmp_path):
+    path, table = written(tmp_path, synthetic(rise_of(1000), NOMINAL_STEP, 290))
+    # ngspice can take steps shorter than the printed precision; the last row of a repeated time stamp stands
+    early = table[100] * ([1, 0.5] * len(SIGNALS))
+    np.savetxt(path, np.insert(table, 100, early, axis=0), fmt="%.15e")
+    wave = measure.read_wrdata(path, SIGNALS)
+    assert len(wave.time) == len(table)
+    assert wave.signals["out"][100] == table[100, 5]
+    value = measure.reading(wave, 28, 250, VDD)
+    assert value.packets == pytest.approx(250 * rise_of(1000) / NOMINAL_STEP, abs=1e-6)
+
+
+def test_time_running_backwards(tmp_path):
+    path, table = written(tmp_path, synthetic(rise_of(1000), NOMINAL_STEP, 290))
+    table[[100, 101]] = table[[101, 100]]
+    np.savetxt(path, table, fmt="%.15e")
+    with pytest.raises(measure.MeasureError, match="backwards"):
+        measure.read_wrdata(path, SIGNALS)
+
+
 def test_decisions_follow_out():
     wave = synthetic(rise_of(8000), NOMINAL_STEP, 290)
     assert measure.wrong_decisions(wave, 28, 250, VDD) == 0

@@ -1,0 +1,146 @@
+Crossings
+=========
+
+The three sign-off corners pair slow transistors with high resistors and
+capacitors at -40 C, and fast transistors with low ones at 85 C. The
+specification's ranges also allow the crossings below, which were run once
+outside CI with ``make crossings`` (design/crossings.toml and
+design/crossings_core.toml, which add these corners to the two sign-off
+configurations). The core is the extracted layout in every run, and the other
+blocks are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold_rc_typical
+     - ss
+     - 1.62 V
+     - -40 C
+     - typical
+   * - ff_hot_low_supply
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+Block benches
+-------------
+
+Each block's shortest bench was run at the four crossings by
+``signoff sim design/crossings.toml startup rearm loop comparator phases
+fire_timing --corner ss_cold_rc_typical,ff_hot_low_supply,ss_rc_low,ff_rc_high``
+and ``signoff sim design/crossings_core.toml core --corner ...``. No block
+stopped working and no row was missed. The worst value of each figure over
+the four crossings is given with the crossing where it occurs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst at the crossings
+     - Where
+   * - Loop gain (``loop``)
+     - at least 60 dB
+     - 72.2 dB
+     - ff_hot_low_supply
+   * - Phase margin, packet on and off (``loop``)
+     - at least 55 deg
+     - 69.5 deg
+     - ss_rc_low
+   * - Cint x wt (``loop``)
+     - at least 10 mS (plan)
+     - 13.1 mS
+     - ff_rc_high
+   * - Start-up error at 30 us (``startup``)
+     - at most 2%
+     - 0.0022%
+     - ss_cold_rc_typical
+   * - Re-arm error after a dip (``rearm``)
+     - at most 2%
+     - 0.00025%
+     - ss_cold_rc_typical
+   * - Standing start-up current (``rearm``)
+     - under 1% of the bias (plan)
+     - 0.45%
+     - ff_rc_high
+   * - Comparator wrong decisions at 0.2 mV (``comparator``)
+     - none
+     - 0
+     - every crossing
+   * - Comparator kickback on OUT (``comparator``)
+     - none
+     - 0.38 mV
+     - ff_hot_low_supply
+   * - Non-overlap (``phases``)
+     - at least 2 ns (plan)
+     - 4.9 ns
+     - ss_rc_low
+   * - Shortest phase (``phases``)
+     - none
+     - 86.4 ns
+     - ff_rc_high
+   * - CLK fall to D (``fire_timing``)
+     - at most 3 ns
+     - 1.27 ns
+     - ss_cold_rc_typical
+   * - D ahead of P2 (``fire_timing``)
+     - at least 1 ns
+     - 3.94 ns
+     - ff_hot_low_supply
+   * - Packet growth, 10 uA against 10 nA (``core``)
+     - at most 0.1%
+     - 0.082%
+     - ff_rc_high
+   * - S_ref settling at the end of P1 (``core``)
+     - 0.01% (plan)
+     - 0.0011%
+     - ss_rc_low
+   * - Packet kick at SUM (``core``)
+     - 56 mV (plan)
+     - 127 mV
+     - ff_rc_high
+
+The kick misses the plan's budget at every crossing, as it does at the three
+corners. doc/failures.rst gives the reason and why it is left as it is.
+
+Late decision at the fast corner
+--------------------------------
+
+The controller's path to D was lengthened by ten sky130_fd_sc_hd__dlygate4sd3_1
+cells (benches/decision_path_late.spice), which puts D 3.29 ns after CLK falls
+at ff. The whole circuit then converts at ff with an 8:1 ratio error of
+0.050% and no wrong decision
+(``signoff sim design/crossings.toml ratio_late --corner ff``).
+
+Brown-out on the whole circuit
+------------------------------
+
+The failing case of the first circuit was run again at ss with 5 uA in: after
+40 cycles of the window the supply falls to 0 V in 1 us, stays there 2 us and
+returns in 1 us, and the run goes on for 190 cycles after it is back
+(``signoff sim design/crossings.toml brownout --corner ss``). The first packet
+fires 11 cycles after the supply is back. Over the last 100 cycles the
+reading's density is 0.33395 packets a cycle against 0.33396 before the dip,
+0.0012% apart, and the supply draws 202.7 uA. With the latching start-up the
+same case read nothing 190 cycles later.
+
+Mismatch on the ratio
+---------------------
+
+MISMATCH_TEXT

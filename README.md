@@ -28,48 +28,66 @@ into the summing node when hot.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the command
-named beside them. `signoff run` gives the worst value over the corners tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, resistors and MIM high) and ff (1.98 V, 85 C,
+The core (OTA, DAC and Cint) is drawn by layout/lakelight_core.py and
+extracted by `signoff extract` with wiring capacitance. Every whole-circuit
+figure below is simulated with that extracted core and the other blocks as
+schematics. `signoff run` gives the worst value over the corners tt (1.8 V,
+27 C), ss (1.62 V, -40 C, resistors and MIM high) and ff (1.98 V, 85 C,
 resistors and MIM low).
 
-| Quantity | Limit | tt | Worst corner | Source and command |
-|---|---|---|---|---|
-| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | 0.035% | 0.045% (ss) | schematic, `signoff run` (ratio) |
-| Supply current at 8 uA | 500 uA at tt | 308 uA | | schematic, `signoff run` (ratio) |
-| Offset at 85 C, 6 mismatch samples | 5 nA | | 0.028 nA (tt, 85 C; samples from -0.027 to 0.028) | schematic, `signoff run` (offset) |
-| Integrator loop gain (DC) | 60 dB | 79.3 | 72.1 (ss, OUT at 1.4 V) | schematic, `signoff run` (loop) |
-| Phase margin, packet on and off | 55 deg | 85.4 | 78.6 (ff) | schematic, `signoff run` (loop) |
-| Cint x wt | 10 mS (design rule) | 18.6 | 13.8 (ss) | schematic, `signoff sim ... loop` |
-| Bias start-up error at 30 us | 2% | 0.0012% | 0.0019% (ss) | schematic, `signoff run` (startup) |
-| Cref settling at the end of P1 | 0.01% (design rule) | 0.00006% | 0.0020% (ss) | schematic, `signoff sim ... dac_settle` |
-| CLK fall to D, controller path as kit cells | 3 ns | 0.74 ns | 1.28 ns (ss) | schematic, `signoff run` (fire_timing) |
-| D settled before P2 moves | 1 ns | 4.4 ns | 3.6 ns (ff) | schematic, `signoff run` (fire_timing) |
-| SUM when S_fire opens, 8 uA / 1 uA | none | -0.45 mV / -0.066 mV | | schematic, `signoff sim ... ratio` |
+RESULTS_TABLE
 
-One 250-cycle whole-circuit run at tt takes 3.9 CPU minutes from settled
-initial conditions (`cpu_minutes_per_run` of the ratio bench in `signoff run`,
-with reltol = 1e-4). One run of CI (`.ci/run` in a fresh clone) took 9.9
-minutes of wall time on 8 cores, of which `signoff run -j 4` took 9.2.
+The packet kick at SUM misses the plan's budget of 56 mV. OUT jumps with SUM
+in the first nanosecond after S_fire closes, before the OTA pulls it back, so
+the kick is larger than a held OUT would give, and up to two thirds of the
+input pair's tail current is steered at the corners. It does no harm to the
+packet, whose charge depends only on where plate A starts and ends. SUM stays
+between about -11 mV and +127 mV, where no junction on it conducts, it is back
+within microvolts of its settled value by the end of P2, and the kick is the
+same at 10 nA and 10 uA. The packet's growth over the range follows the SUM
+lag (I_pd/Cint)/wt at the end of P2 plus the coupling of plate A to OUT
+(about 22 fF in the layout).
 
-The real-number model, the linearity row, the controller with its flow, and the
-drawn core are not built yet. signoff/pending lists them with every other open
-row, and CI prints it.
+The loop bench opens the loop on a copy of the core built from its schematic
+cells, because OUT is one net inside the core. The copy carries the wiring
+capacitance that the extracted core has on SUM, on OUT, between the two and on
+plate A (lakelight/benches.py reads it from the extracted netlist, and the
+bench prints it as `sum_load_ff`, `out_load_ff`, `sum_out_load_ff` and
+`plate_load_ff`). The DC operating point is read on the extracted core itself.
+
+Magic extracts every MIM capacitor with about 4.2% more capacitance than the
+kit's device gives alone (doc/failures.rst), so the extracted Cint is about
+41.7 pF and Cref about 2.6 pF. The ratio rows do not depend on it.
+
+CPU_TEXT
+
+The crossings of the specification's ranges, the late-decision case, the
+brown-out on the whole circuit and three mismatch seeds on the ratio are
+recorded in doc/crossings.rst. The real-number model, the linearity row, the
+controller with its flow, and the datasheet are not built yet. signoff/pending
+lists them with every other open row, and CI prints it.
 
 ## Use
 
 On a fresh machine these two commands do all the set-up:
 
-    make demo    # the whole circuit at tt: readings at 8 uA and 1 uA, and their ratio
-    make test    # build from source, signoff run, pytest, then print signoff/pending
+    make demo    # the whole circuit at tt: count, residue and reading at 8 uA and 1 uA, and their ratio
+    make test    # build from source, signoff run on both configurations, pytest, then print signoff/pending
 
-`make plots` runs the ratio and loop benches at tt and writes the PNGs in plots/.
+`make layout` draws the core into build/layout/lakelight_core.gds, and
+`make plots` runs the ratio and loop benches at tt and writes the PNGs in
+plots/. `make crossings` runs the block benches at the crossings and the
+whole-circuit cases of doc/crossings.rst. It takes about half an hour on 8
+cores and is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on these machines,
-with ngspice, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy, and
-pytest. `make test` runs `signoff run signoff/lakelight.toml`. Only a last line
-of SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict
-is SIGNOFF OPEN.
+with ngspice, Magic, Netgen and KLayout for DRC, LVS and extraction, the sky130A
+PDK under `PDK_ROOT`, and Python 3 with NumPy, matplotlib, the klayout module
+and pytest. `make test` runs `signoff run` on signoff/lakelight_core.toml (the
+drawn core: DRC, LVS, extraction and the packet_growth row) and on
+signoff/lakelight.toml (every row of the specification). Only a last line of
+SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is
+SIGNOFF OPEN.
 
 ## Layout of the repository
 
@@ -77,20 +95,21 @@ is SIGNOFF OPEN.
 |---|---|
 | spice/ | one hand-written subcircuit a block: bias, OTA, DAC, core, comparator, phases, top level |
 | benches/ | ngspice testbenches, one a row, and the controller's path as kit cells |
-| lakelight/ | the residue-corrected measurement and the whole-circuit command benches |
-| design/ | gm/ID tables and the plot script |
-| signoff/ | the configuration, the locked limits, and the pending list |
+| layout/ | the klayout.db script that draws the core |
+| lakelight/ | the residue-corrected measurement, the command benches and the demo |
+| design/ | gm/ID tables, the plot scripts, and the configurations of the crossing runs |
+| signoff/ | the two configurations, the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs, and planted faults |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, crossings |
 
 ## Blocks
 
 | Cell | Ports | Content |
 |---|---|---|
-| lakelight_bias | VDD VSS VBP | beta multiplier with a poly resistor and a latching start-up that turns itself off; a pfet W=4 L=1 at VBP carries 5.03 uA at tt (schematic, `signoff sim ... startup`, unit_ua) |
+| lakelight_bias | VDD VSS VBP | beta multiplier with a poly resistor; a pfet W=4 L=1 at VBP carries 5.03 uA at tt. Its start-up injector turns on whenever a copy of the NMOS diode's current falls below a weak PMOS stack's (about 0.3 to 0.6 uA), so it re-arms after any supply dip; the stack draws 56 nA at tt (schematic, `signoff sim ... startup` and `rearm`) |
 | lakelight_ota | VDD VSS INP INN OUT VBP | two-stage Miller OTA, ground-sensing pfet pair sized at gm/ID 15 from the tables of design/gmid.py, 280 uA at tt (schematic, `signoff sim ... ota`) |
 | lakelight_dac | VDD VSS VREF SUM P1 P1B FIRE FIREB DUMP | Cref as two 1.25 pF MIM units, S_ref, the S_fire T-switch with its clamp, S_dump |
-| lakelight_core | VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP | OTA, DAC and Cint (32 MIM units); the part to be drawn |
+| lakelight_core | VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP | OTA, DAC and Cint (32 MIM units); drawn by layout/lakelight_core.py |
 | lakelight_comparator | VDD VSS INP INN CLK Q | StrongARM with kickback cancellation and a NAND SR latch |
 | lakelight_phases | VDD VSS CLK D P1 P1B FIRE FIREB DUMP | clock buffer, non-overlapping phases with poly RC delays, D gating, switch drivers |
 | lakelight | VDD VSS VREF IN CLK DEC D | top level; DEC is the comparator's decision, D the controller's flopped decision |
@@ -100,3 +119,23 @@ CLK to D must stay within 3 ns at the slow corner. Until the controller is
 routed, the benches close DEC to D through that path built from kit cells
 (benches/decision_path.spice): a clock input buffer, one clock-tree buffer,
 sky130_fd_sc_hd__dfrtn_1 on the falling edge, and an output buffer.
+
+## The drawn core
+
+![Layout of lakelight_core](plots/lakelight_core_layout.png)
+
+The core measures 162.5 um x 230.25 um (37,416 um2). A 6 x 6 array of MIM
+units of 24.85 um sets the width: 32 units form Cint on one SUM bottom plate
+with their top plates joined on met4, the two Cref units sit on the centre
+diagonal, and two dummies sit on the other diagonal, all four on a separate
+VSS bottom plate. Plate A leaves the centre on met5 across two Cint units.
+The transistors lie in a strip below the array. The OTA's input pair is a
+cross-quad (AABB over BBAA) with a dummy finger at each end of each row, in its
+own n-well with an n-tap ring, and the NMOS mirror is interdigitated ABBA.
+The DAC's switches sit in a p-tap ring, and S_ref is an lvt pfet in its own
+n-well on VREF. SUM runs up to the array as one met3 column with a VSS shield
+on each side, and every switching line leaves the core on the far side. The
+PNG is drawn from the built GDS by design/layout_plot.py.
+
+The planted layout fault (tests/faults/pair_finger_on_vss.patch) puts the gate
+of one input-pair finger on VSS, the other input, and must fail LVS.
