@@ -143,4 +143,43 @@ same case read nothing 190 cycles later.
 Mismatch on the ratio
 ---------------------
 
-MISMATCH_TEXT
+The ratio bench was run at tt with three fixed mismatch samples
+(``signoff sim design/crossings.toml ratio --corner tt --samples 3``, extracted
+core). The first attempt stopped on sample 1, whose waveform repeated a time
+stamp (doc/failures.rst), and the figures below are from the run after the
+reader was mended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 8:1 ratio error
+     - Supply current at 8 uA
+     - SUM at the end of a fire, 8 uA
+     - Decisions against OUT beyond 2 mV
+   * - none
+     - 0.0541%
+     - 307.9 uA
+     - -0.46 mV
+     - 0
+   * - 1
+     - 0.0536%
+     - 271.7 uA
+     - -0.40 mV
+     - 71
+   * - 2
+     - 0.0546%
+     - 297.6 uA
+     - -2.12 mV
+     - 168
+   * - 3
+     - 0.0555%
+     - 299.8 uA
+     - +1.18 mV
+     - 107
+
+The ratio moves by at most 0.0014 points with mismatch, against a limit of
+0.5%. SUM at the end of a fire moves with the OTA's input offset, which the
+ratio does not see. The decisions counted against OUT are the comparator's
+own offset in these samples (OUT sits from 45 mV below to 16 mV above VREF
+at those edges), as doc/failures.rst explains.

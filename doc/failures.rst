@@ -203,3 +203,20 @@ Magic adds 4.2% to every MIM capacitor
    order, while the packet step on OUT is the same and the OTA's unity-gain
    frequency reads about 4% low. The extracted rows are judged on this
    netlist as it is.
+
+A repeated time stamp stopped a mismatch run
+   In one mismatch sample of the ratio bench at tt, ngspice took steps of
+   femtoseconds at the end of a falling clock edge, shorter than the printed
+   precision, so wrdata wrote the same time stamp on consecutive rows and the
+   reader refused the waveform as one whose time does not increase. The
+   reader keeps the last row of a repeated time stamp and refuses only time
+   that runs backwards.
+
+Wrong decisions under mismatch are the comparator's offset
+   With mismatch, the ratio and offset runs count 16 to 168 decisions that
+   contradict OUT by more than 2 mV, all of one sign in each sample. OUT at
+   those edges sits between 45 mV below and 16 mV above VREF, which is the
+   StrongARM's offset in that sample. The offset only moves OUT's operating
+   point, and the reading is counts plus residue, so neither the ratio nor
+   the intercept carries it. The row ``decisions`` is judged on the ratio
+   runs without mismatch, where any such count is a simulation fault.

@@ -77,7 +77,7 @@ On a fresh machine these two commands do all the set-up:
 `make layout` draws the core into build/layout/lakelight_core.gds, and
 `make plots` runs the ratio and loop benches at tt and writes the PNGs in
 plots/. `make crossings` runs the block benches at the crossings and the
-whole-circuit cases of doc/crossings.rst. It takes about half an hour on 8
+whole-circuit cases of doc/crossings.rst. It took 40 minutes on 8
 cores and is not part of CI.
 
 The project needs `signoff`, the sign-off command installed on these machines,
