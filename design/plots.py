@@ -36,7 +36,7 @@ def conversion(target):
         axes[1, column].set_xlabel("cycle")
     axes[0, 0].set_ylabel("OUT (V)")
     axes[1, 0].set_ylabel("D (V)")
-    figure.suptitle("Conversion at tt, schematic (signoff sim ratio --corner tt)", fontsize=9)
+    figure.suptitle("Conversion at tt, extracted core (signoff sim ratio --corner tt)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
@@ -55,7 +55,7 @@ def bode(target):
     phase.set_ylabel("loop phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     gain.legend(fontsize=8)
-    gain.set_title("Integrator loop at tt, schematic (signoff sim loop --corner tt)", fontsize=9)
+    gain.set_title("Integrator loop at tt, open copy with the extracted loads (signoff sim loop --corner tt)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

@@ -225,7 +225,7 @@ clone, and whole-circuit cases were run at three corners.
      - The packet kick at SUM (93 mV at tt, 108 mV at ff, against a budget of
        56 mV) and the brown-out were recorded outside the project.
      - Minor
-     - Both are written in doc/failures.rst. The kick is 80 to 109 mV over
+     - Both are written in doc/failures.rst. The kick is 76 to 102 mV over
        the corners (extracted core). It is harmless to the packet, which
        depends only on where plate A starts and ends: no junction on SUM
        conducts, SUM is back within microvolts by the end of P2, and the

@@ -91,14 +91,18 @@ Parallel gate fingers given as one wide device
 The packet kick at SUM is over its budget
    The plan budgeted 56 mV assuming that OUT holds still when S_fire closes,
    but OUT jumps with SUM in the first nanosecond (+86 mV at tt) before the
-   OTA pulls it back. The ``core`` bench reads 80 to 109 mV over the corners
-   and 68 to 127 mV at the crossings. No input device turns off, but up to
-   85% of the tail is steered (ff, -40 C). The kick is left as it is because
-   the packet depends only on where plate A starts and ends. SUM stays
-   between -12 mV and +127 mV, so no junction on SUM conducts, it is back
-   within 5 uV of its value before the fire at the end of P2, and the kick is
-   the same at 10 nA and 10 uA, so ``packet_growth`` follows the SUM lag
-   (I_pd/Cint)/wt alone to within 0.002 points.
+   OTA pulls it back. On the extracted core the ``core`` bench reads 76 to
+   102 mV over the corners and 61 to 127 mV at the crossings. On the
+   schematic no input device turned off, but up to 85% of the tail was
+   steered (ff at -40 C, read from the pair's drain currents in a hand run of
+   the same deck). The kick is left as it is because the packet depends only
+   on where plate A starts and ends. SUM stays between about -11 mV and
+   +127 mV, so no junction on SUM conducts, it is back within microvolts of
+   its settled value by the end of P2, and the kick is the same at 10 nA and
+   10 uA. On the schematic ``packet_growth`` followed the SUM lag
+   (I_pd/Cint)/wt alone to within 0.002 points. On the extracted core it is
+   about 0.02 points higher. The 22 fF from plate A to OUT is the likely
+   cause, but no run has isolated it.
 
 Comparator and phases
 ---------------------
@@ -190,8 +194,9 @@ Contact strips over bare field passed every check
 Plate A couples 22 fF to OUT
    Shortening plate A's met5 route over Cint from about 190 um to about 50 um
    left 22 fF, most of it side and fringe coupling between the Cref and Cint
-   plates. It is open. ``packet_growth`` on the extracted core (the ``core``
-   bench) is the run that would show its effect on the packet.
+   plates. It is open. ``packet_growth`` reads about 0.02 points more on the
+   extracted core than on the schematic (0.080% against 0.061% at ss), which
+   leaves 20% of its limit.
 
 Magic adds 4.2% to every MIM capacitor
    In the extracted netlist every MIM unit carries a second capacitance

@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -375,6 +376,7 @@ def build(path):
         label("met2", net, 0.5, rails[net])
     label("met3", "IN", sum_x, array_y - 1.0)
 
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
 
 

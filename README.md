@@ -45,8 +45,9 @@ packet, whose charge depends only on where plate A starts and ends. SUM stays
 between about -11 mV and +127 mV, where no junction on it conducts, it is back
 within microvolts of its settled value by the end of P2, and the kick is the
 same at 10 nA and 10 uA. The packet's growth over the range follows the SUM
-lag (I_pd/Cint)/wt at the end of P2 plus the coupling of plate A to OUT
-(about 22 fF in the layout).
+lag (I_pd/Cint)/wt at the end of P2 on the schematic. On the extracted core
+it is about 0.02 points higher, most likely from the 22 fF between plate A and
+OUT in the layout.
 
 The loop bench opens the loop on a copy of the core built from its schematic
 cells, because OUT is one net inside the core. The copy carries the wiring
