@@ -54,6 +54,8 @@ xcontroller vdd 0 clk rst_n dec d decision_path
 * settled start: OUT at VREF, SUM at VSS, decision latched low
 .ic v(xdut.out)=1.0 v(in)=0 v(dec)=0
 .save v(clk) v(d) v(xdut.out) v(in) v(vref) i(vsupply)
+* klu: about a fifth faster than the default solver on this circuit
+.options klu
 * steps of up to 2 ns between the clock's edges, where nothing switches
 .tran 0.5n {stop} 0 2n
 
