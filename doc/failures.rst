@@ -218,7 +218,7 @@ A repeated time stamp stopped a mismatch run
    that runs backwards.
 
 Wrong decisions under mismatch are the comparator's offset
-   With mismatch, the ratio and offset runs count 16 to 168 decisions that
+   With mismatch, the ratio and offset runs count 12 to 168 decisions that
    contradict OUT by more than 2 mV, all of one sign in each sample. OUT at
    those edges sits between 45 mV below and 16 mV above VREF, which is the
    StrongARM's offset in that sample. The offset only moves OUT's operating

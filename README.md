@@ -35,12 +35,37 @@ schematics. `signoff run` gives the worst value over the corners tt (1.8 V,
 27 C), ss (1.62 V, -40 C, resistors and MIM high) and ff (1.98 V, 85 C,
 resistors and MIM low).
 
-RESULTS_TABLE
+| Quantity | Limit | tt | Worst corner | Source and command |
+|---|---|---|---|---|
+| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | 0.054% | 0.057% (ss) | extracted core, `signoff run` (ratio) |
+| Supply current at 8 uA | 500 uA at tt | 308 uA | | extracted core, `signoff run` (ratio) |
+| Offset at 85 C, 6 mismatch samples | 5 nA (stretch 1 nA) | | -0.024 to 0.041 nA (tt, 85 C) | extracted core, `signoff run` (offset) |
+| Integrator loop gain (DC) | 60 dB | 79.3 dB | 72.2 dB (ff, OUT at 1.4 V) | open copy with the extracted loads, `signoff run` (loop) |
+| Phase margin, packet on and off | 55 deg | 78.4 deg | 71.8 deg (ff) | open copy with the extracted loads, `signoff run` (loop) |
+| Cint x wt | 10 mS (plan) | 18.0 mS | 14.0 mS (ss) | open copy with the extracted loads, `signoff run` (loop) |
+| Bias start-up error at 30 us | 2% | 0.0015% | 0.0023% (ss) | schematic, `signoff run` (startup) |
+| Bias error 20 us after a supply dip | 2% (project row) | 0.0002% | 0.0002% (ss) | schematic, `signoff run` (rearm) |
+| Standing current of the start-up | 1% of the bias (plan) | 0.27% | 0.28% (ff) | schematic, `signoff run` (rearm) |
+| Packet growth, 10 uA against 10 nA | 0.1% (project row) | 0.075% | 0.080% (ss) | extracted core, `signoff run signoff/lakelight_core.toml` (core) |
+| S_ref settling at the end of P1 | 0.01% (plan) | 0.0009% | 0.0041% (ss) | extracted core, `signoff run signoff/lakelight_core.toml` (core) |
+| Packet kick at SUM, 10 uA | 56 mV (plan, missed) | 91 mV | 102 mV (ff) | extracted core, `signoff run signoff/lakelight_core.toml` (core) |
+| SUM at the end of P2, 10 uA / 10 nA | none | -0.57 mV / -0.016 mV | -0.65 mV / -0.014 mV (ss) | extracted core, `signoff run signoff/lakelight_core.toml` (core) |
+| SUM when S_fire opens in conversion, 8 uA / 1 uA | none | -0.46 mV / -0.070 mV | -0.53 mV / -0.077 mV (ss) | extracted core, `signoff run` (ratio) |
+| CLK fall to D, controller path as kit cells | 3 ns | 0.73 ns | 1.27 ns (ss) | schematic, `signoff run` (fire_timing) |
+| D settled before P2 moves | 1 ns | 4.4 ns | 3.6 ns (ff) | schematic, `signoff run` (fire_timing) |
+| Decisions against OUT beyond 2 mV | 0 (project row) | 0 | 0 | extracted core, `signoff run` (ratio) |
+| Core DRC (KLayout and Magic) and LVS | no error, match | | pass | layout, `signoff run signoff/lakelight_core.toml` |
+| Core area | none | 37,416 um2 | | layout, `signoff run signoff/lakelight_core.toml` |
+
+The core's bench biases VBP from a schematic copy of lakelight_bias, which
+stays in the bench as a fixture, so the drawn core is the one block that the
+row packet_growth judges.
 
 The packet kick at SUM misses the plan's budget of 56 mV. OUT jumps with SUM
 in the first nanosecond after S_fire closes, before the OTA pulls it back, so
 the kick is larger than a held OUT would give, and up to two thirds of the
-input pair's tail current is steered at the corners. It does no harm to the
+input pair's tail current is steered at the three corners (schematic, read
+from the pair's drain currents in a hand run of the core bench). It does no harm to the
 packet, whose charge depends only on where plate A starts and ends. SUM stays
 between about -11 mV and +127 mV, where no junction on it conducts, it is back
 within microvolts of its settled value by the end of P2, and the kick is the
@@ -60,7 +85,12 @@ Magic extracts every MIM capacitor with about 4.2% more capacitance than the
 kit's device gives alone (doc/failures.rst), so the extracted Cint is about
 41.7 pF and Cref about 2.6 pF. The ratio rows do not depend on it.
 
-CPU_TEXT
+One 250-cycle whole-circuit run with the extracted core takes about 11 CPU
+minutes at each corner (`cpu_minutes_per_run` of the ratio bench in CI, where
+16 ngspice runs share 8 cores), against 3.9 minutes with the schematic core
+before it was drawn. The extracted core carries each finger as a device of its
+own. One run of CI (`.ci/run` in a fresh clone with an empty HOME) took 25.2
+minutes of wall time on 8 cores.
 
 The crossings of the specification's ranges, the late-decision case, the
 brown-out on the whole circuit and three mismatch seeds on the ratio are
