@@ -35,7 +35,7 @@ demo: setup layout
 	$(PYTHON) -m lakelight.demo
 
 plots: setup layout
-	signoff sim $(CONFIG) ratio --corner tt
+	$(PYTHON) -m lakelight.demo
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) design/plots.py plots
 	$(PYTHON) design/layout_plot.py --gds build/layout/lakelight_core.gds --out plots/lakelight_core_layout.png

@@ -1,6 +1,6 @@
 """Datasheet plots from the typical-corner runs of the ratio and loop benches.
 
-Run `make plots`, which runs both benches with signoff sim first.
+Run `make plots`, which runs the demo (the ratio bench) and the loop bench first.
 """
 
 import sys
@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lakelight import benches, measure
 
 RUNS = Path("build/signoff")
-RATIO = RUNS / "lakelight.sim.ratio/spec/ratio/tt"
+RATIO = Path("build/demo/spec/ratio/tt")
 LOOP = RUNS / "lakelight.sim.loop/spec/loop/tt"
 SHOWN_CYCLES = 30
 
@@ -55,7 +55,7 @@ def bode(target):
     phase.set_ylabel("loop phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     gain.legend(fontsize=8)
-    gain.set_title("Integrator loop at tt, open copy with the extracted loads (signoff sim loop --corner tt)", fontsize=9)
+    gain.set_title("Loop at tt, open copy with the extracted loads (signoff sim loop)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

@@ -65,8 +65,8 @@ The packet kick at SUM misses the plan's budget of 56 mV. OUT jumps with SUM
 in the first nanosecond after S_fire closes, before the OTA pulls it back, so
 the kick is larger than a held OUT would give, and up to two thirds of the
 input pair's tail current is steered at the three corners (schematic, read
-from the pair's drain currents in a hand run of the core bench). It does no harm to the
-packet, whose charge depends only on where plate A starts and ends. SUM stays
+from the pair's drain currents in a hand run of the core bench). It does no
+harm to the packet, whose charge depends only on where plate A starts and ends. SUM stays
 between about -11 mV and +127 mV, where no junction on it conducts, it is back
 within microvolts of its settled value by the end of P2, and the kick is the
 same at 10 nA and 10 uA. The packet's growth over the range follows the SUM
@@ -87,9 +87,9 @@ kit's device gives alone (doc/failures.rst), so the extracted Cint is about
 
 One 250-cycle whole-circuit run with the extracted core takes about 11 CPU
 minutes at each corner (`cpu_minutes_per_run` of the ratio bench in CI, where
-16 ngspice runs share 8 cores), against 3.9 minutes with the schematic core
-before it was drawn. The extracted core carries each finger as a device of its
-own. One run of CI (`.ci/run` in a fresh clone with an empty HOME) took 25.2
+16 ngspice runs share 8 cores). The schematic core took 3.9 minutes in CI
+before it was drawn, with fewer runs sharing the cores. The extracted core
+carries each finger as a device of its own. One run of CI (`.ci/run` in a fresh clone with an empty HOME) took 25.2
 minutes of wall time on 8 cores.
 
 The crossings of the specification's ranges, the late-decision case, the
