@@ -203,7 +203,9 @@ UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 def spice_value(word):
     """A SPICE number such as 1.5f, 2e-15 or 3.2fF, in SI units."""
-    body = word.lower().rstrip("f") if word.lower().endswith("ff") else word.lower()
+    body = word.lower()
+    if body.endswith("ff"):
+        body = body[:-1]
     try:
         return float(body)
     except ValueError:

@@ -1,0 +1,51 @@
+import pytest
+
+from lakelight import benches, measure
+
+EXTRACTED = """\
+* lakelight_core, extracted
+.subckt lakelight_core VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP
+X0 OUT IN sky130_fd_pr__cap_mim_m3_1 l=24.85 w=24.85
+Cw0 IN VSS 3.0e-13
+Cw1 OUT IN 1.5e-12
+Cw2 VSS OUT 20f
+Cw3 xdac_plate_a VSS 1.5e-13
+Cw4 OUT xdac_plate_a
++ 2.2e-14
+Cw5 DUMP FIRE 9e-16
+.ends
+.subckt lakelight_bias VDD VSS VBP
+C9 VBP IN 1e-12
+.ends
+"""
+
+
+def test_spice_values():
+    assert benches.spice_value("1.5f") == pytest.approx(1.5e-15)
+    assert benches.spice_value("3.2fF") == pytest.approx(3.2e-15)
+    assert benches.spice_value("2e-15") == pytest.approx(2e-15)
+    assert benches.spice_value("4p") == pytest.approx(4e-12)
+
+
+def test_garbled_value():
+    with pytest.raises(measure.MeasureError, match="not a capacitance"):
+        benches.spice_value("1.5x")
+
+
+def test_core_parasitics():
+    loads = benches.core_parasitics(EXTRACTED)
+    assert loads["sum"] == pytest.approx(3.0e-13)
+    assert loads["sum_out"] == pytest.approx(1.5e-12)
+    # plate A's coupling to OUT is counted once, on OUT
+    assert loads["out"] == pytest.approx(20e-15 + 2.2e-14)
+    assert loads["plate"] == pytest.approx(1.5e-13)
+
+
+def test_schematic_core_has_no_parasitics():
+    schematic = ".subckt lakelight_core VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP\nxota VDD VSS VSS IN OUT VBP lakelight_ota\n.ends\n"
+    assert benches.core_parasitics(schematic) is None
+
+
+def test_netlist_without_the_core():
+    with pytest.raises(measure.MeasureError, match="no subcircuit lakelight_core"):
+        benches.core_parasitics(".subckt other A B\nC1 A B 1f\n.ends\n")
