@@ -89,8 +89,9 @@ One 250-cycle whole-circuit run with the extracted core takes about 11 CPU
 minutes at each corner (`cpu_minutes_per_run` of the ratio bench in CI, where
 16 ngspice runs share 8 cores). The schematic core took 3.9 minutes in CI
 before it was drawn, with fewer runs sharing the cores. The extracted core
-carries each finger as a device of its own. One run of CI (`.ci/run` in a fresh clone with an empty HOME) took 25.2
-minutes of wall time on 8 cores.
+carries each finger as a device of its own. The last run of CI (`.ci/run` in a fresh clone with an empty HOME) took
+26.1 minutes of wall time on 8 cores, and the run before it on the same
+circuit 25.2 minutes.
 
 The crossings of the specification's ranges, the late-decision case, the
 brown-out on the whole circuit and three mismatch seeds on the ratio are
