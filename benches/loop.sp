@@ -3,7 +3,7 @@ lakelight integrator loop gain
 .param vdd=1.8
 .param packet=1 level=1.0
 
-* loads of the open copy: wire estimates, replaced by the extracted ones once the core is drawn
+* loads of the open copy: wire estimates, which the loop command replaces with the drawn core's extracted ones
 .param sum_load=10f out_load=20f sum_out_load=0
 
 * supply and reference

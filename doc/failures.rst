@@ -36,7 +36,7 @@ The latch start-up did not re-arm after a brown-out
    that circuit. The latch is replaced by a sense device that copies the NMOS
    diode (XMS2) against a weak PMOS stack that is never switched off, so the
    injector XMS1 turns on whenever the loop current falls below about 0.3 to
-   0.6 uA in the diode.
+   0.6 uA in the diode (a DC sweep in a hand-written deck, not kept).
 
 A sense stack gated from vbn started slowly and hid the planted fault
    Six L = 16 um pfets with their gates on vbn drew only 20 nA at ff, but at
@@ -208,6 +208,33 @@ Magic adds 4.2% to every MIM capacitor
    order, while the packet step on OUT is the same and the OTA's unity-gain
    frequency reads about 4% low. The extracted rows are judged on this
    netlist as it is.
+
+Dropping the cell includes broke the startup and ota decks
+   The decks' own ``.include`` lines were removed together with the kit
+   paths, but lakelight_ota is no cell of its own, so signoff did not supply
+   it and startup and ota stopped with "unknown subckt lakelight_ota". The
+   decks that load the bias with the OTA (startup, rearm, ota) include
+   spice/lakelight_ota.spice by a relative path again.
+
+The first rearm deck printed a wrong worst error
+   Taking the worst of the three dips with ``vecmax(vector(...))`` printed 0
+   and 222. The deck compares the three errors with plain ``if`` statements.
+
+The layout script failed in a fresh clone
+   It wrote build/layout/lakelight_core.gds without creating the folder, which
+   existed only in the working tree, so CI stopped after 48 s. The script
+   creates the folder.
+
+make plots failed like the first make demo
+   It ran ``signoff sim`` on the ratio bench, which exits 1 while
+   model_agreement is not measured. It now runs the ratio bench through
+   ``make demo``'s command and plots its waveforms.
+
+A deck rerun by hand gave other figures
+   Rerunning a run's ``run.log.cmd`` by hand gave a packet growth of 0.068%
+   at ss instead of 0.061%, because signoff passes SPICE_USERINIT_DIR (with
+   ``ngbehavior=hsa``) in the environment and the recorded command does not
+   show it. A hand rerun must set that variable to the run's spice folder.
 
 A repeated time stamp stopped a mismatch run
    In one mismatch sample of the ratio bench at tt, ngspice took steps of

@@ -127,23 +127,19 @@ def test_garbled_output(case, message):
         measure.read_wrdata(CASES / case, SIGNALS)
 
 
-def test_written_output_reads_back(tmp_path):
-    wave = synthetic(rise_of(1000), NOMINAL_STEP, 290)
-    columns = []
-    for name in SIGNALS:
-        columns += [wave.time, wave.signals[name]]
-    np.savetxt(tmp_path / "low.data", np.column_stack(columns), fmt="%.15e")
-    again = measure.read_wrdata(tmp_path / "low.data", SIGNALS)
-    value = measure.reading(again, 28, 250, VDD)
-    assert value.packets == pytest.approx(250 * rise_of(1000) / NOMINAL_STEP, abs=1e-6)
-
-
 def written(tmp_path, wave, name="low.data"):
     columns = []
     for signal in SIGNALS:
         columns += [wave.time, wave.signals[signal]]
     table = np.column_stack(columns)
     return tmp_path / name, table
+
+
+def test_written_output_reads_back(tmp_path):
+    path, table = written(tmp_path, synthetic(rise_of(1000), NOMINAL_STEP, 290))
+    np.savetxt(path, table, fmt="%.15e")
+    value = measure.reading(measure.read_wrdata(path, SIGNALS), 28, 250, VDD)
+    assert value.packets == pytest.approx(250 * rise_of(1000) / NOMINAL_STEP, abs=1e-6)
 
 
 def test_repeated_time_stamps(tmp_path):

@@ -67,12 +67,14 @@ the kick is larger than a held OUT would give, and up to two thirds of the
 input pair's tail current is steered at the three corners (schematic, read
 from the pair's drain currents in a hand run of the core bench). It does no
 harm to the packet, whose charge depends only on where plate A starts and ends. SUM stays
-between about -11 mV and +127 mV, where no junction on it conducts, it is back
+between about -11 mV and +127 mV over the corners and crossings (extracted
+core, `core` bench in CI and in `make crossings`), where no junction on it
+conducts, it is back
 within microvolts of its settled value by the end of P2, and the kick is the
 same at 10 nA and 10 uA. The packet's growth over the range follows the SUM
 lag (I_pd/Cint)/wt at the end of P2 on the schematic. On the extracted core
 it is about 0.02 points higher, most likely from the 22 fF between plate A and
-OUT in the layout.
+OUT that `signoff extract` finds in the layout.
 
 The loop bench opens the loop on a copy of the core built from its schematic
 cells, because OUT is one net inside the core. The copy carries the wiring
@@ -83,7 +85,9 @@ bench prints it as `sum_load_ff`, `out_load_ff`, `sum_out_load_ff` and
 
 Magic extracts every MIM capacitor with about 4.2% more capacitance than the
 kit's device gives alone (doc/failures.rst), so the extracted Cint is about
-41.7 pF and Cref about 2.6 pF. The ratio rows do not depend on it.
+41.7 pF and Cref about 2.6 pF (`signoff extract signoff/lakelight_core.toml`,
+read from build/extracted/lakelight_core.spice). The ratio rows do not depend
+on it.
 
 One 250-cycle whole-circuit run with the extracted core takes about 11 CPU
 minutes at each corner (`cpu_minutes_per_run` of the ratio bench in CI, where
@@ -138,7 +142,7 @@ SIGNOFF OPEN.
 
 | Cell | Ports | Content |
 |---|---|---|
-| lakelight_bias | VDD VSS VBP | beta multiplier with a poly resistor; a pfet W=4 L=1 at VBP carries 5.03 uA at tt. Its start-up injector turns on whenever a copy of the NMOS diode's current falls below a weak PMOS stack's (about 0.3 to 0.6 uA), so it re-arms after any supply dip; the stack draws 56 nA at tt (schematic, `signoff sim ... startup` and `rearm`) |
+| lakelight_bias | VDD VSS VBP | beta multiplier with a poly resistor; a pfet W=4 L=1 at VBP carries 5.03 uA at tt. Its start-up injector turns on whenever a copy of the NMOS diode's current falls below that of a weak PMOS stack, so it re-arms after any supply dip; the stack draws 56 nA at tt (schematic, `signoff sim ... startup` and `rearm`) |
 | lakelight_ota | VDD VSS INP INN OUT VBP | two-stage Miller OTA, ground-sensing pfet pair sized at gm/ID 15 from the tables of design/gmid.py, 280 uA at tt (schematic, `signoff sim ... ota`) |
 | lakelight_dac | VDD VSS VREF SUM P1 P1B FIRE FIREB DUMP | Cref as two 1.25 pF MIM units, S_ref, the S_fire T-switch with its clamp, S_dump |
 | lakelight_core | VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP | OTA, DAC and Cint (32 MIM units); drawn by layout/lakelight_core.py |
@@ -156,7 +160,8 @@ sky130_fd_sc_hd__dfrtn_1 on the falling edge, and an output buffer.
 
 ![Layout of lakelight_core](plots/lakelight_core_layout.png)
 
-The core measures 162.5 um x 230.25 um (37,416 um2). A 6 x 6 array of MIM
+The core measures 162.5 um x 230.25 um (37,416 um2, the figure
+lakelight_core.area_um2 of `signoff run signoff/lakelight_core.toml`). A 6 x 6 array of MIM
 units of 24.85 um sets the width: 32 units form Cint on one SUM bottom plate
 with their top plates joined on met4, the two Cref units sit on the centre
 diagonal, and two dummies sit on the other diagonal, all four on a separate
