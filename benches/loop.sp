@@ -49,10 +49,12 @@ vservo_open servo_open sum {level}
 
 .control
 set num_threads=1
-save v(out) v(drive) v(load) v(sum) i(vinject)
+save v(out) v(in) v(drive) v(load) v(sum) i(vinject)
 op
 let out_v = v(out)
+let sum_v = v(in)
 echo "out_v = $&out_v"
+echo "sum_v = $&sum_v"
 
 * tian: voltage injection, then current injection
 foreach state 1 0
@@ -79,6 +81,7 @@ foreach state 1 0
   meas ac phase_deg find loop_phase when loop_db=0 cross=last
   meas ac loop_unity when loop_db=0 cross=last
   meas ac ota_unity when ota_db=0 cross=last
+  meas ac ota_gain_db find ota_db at=1m
   * ph() wraps at 180 degrees, so a lag beyond it comes back here as a negative margin
   let pm_deg = 180 + phase_deg
   if pm_deg > 180

@@ -46,6 +46,9 @@ echo "bias_ua = $&bias_ua"
 echo "startup_na = $&startup_na"
 echo "standing_na = $&standing_na"
 echo "unit_ua = $&unit_ua"
+let bias_current = abs(i(Vbias))
+let unit_current = abs(i(Vunit))
+wrdata startup.data bias_current unit_current
 .endc
 
 .end

@@ -1,6 +1,5 @@
-"""Datasheet plots from the typical-corner runs of the ratio and loop benches.
-
-Run `make plots`, which runs the demo (the ratio bench) and the loop bench first.
+"""Datasheet plots from the runs that `make plots` makes first: the demo (ratio bench at tt),
+the loop and startup benches at tt, and the linearity bench at every corner.
 """
 
 import sys
@@ -18,6 +17,8 @@ from lakelight import benches, measure
 RUNS = Path("build/signoff")
 RATIO = Path("build/demo/spec/ratio/tt")
 LOOP = RUNS / "lakelight.sim.loop/spec/loop/tt"
+STARTUP = RUNS / "lakelight.sim.startup/spec/startup/tt"
+LINEARITY = RUNS / "lakelight.sim.linearity/spec/linearity"
 SHOWN_CYCLES = 30
 
 
@@ -60,11 +61,43 @@ def bode(target):
     figure.savefig(target, dpi=90)
 
 
+def linearity(target):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in ("tt", "ss", "ff"):
+        data = np.genfromtxt(LINEARITY / corner / "linearity.csv", delimiter=",", names=True)
+        axes.semilogx(data["current_a"] * 1e6, data["inl_pct_of_10ua"], marker=".", label=corner)
+    axes.axhline(0.03, color="grey", linewidth=0.5, linestyle="--")
+    axes.axhline(-0.03, color="grey", linewidth=0.5, linestyle="--")
+    axes.set_xlabel("I_pd (uA)")
+    axes.set_ylabel("INL (% of 10 uA)")
+    axes.legend(fontsize=8)
+    axes.set_title("INL of the model, 65,536-cycle windows, endpoint fit (signoff sim linearity)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def startup(target):
+    data = np.loadtxt(STARTUP / "startup.data")
+    time, bias = data[:, 0], data[:, 1]
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(time * 1e6, bias * 1e6, linewidth=0.8)
+    axes.axvline(10, color="grey", linewidth=0.5, linestyle="--")
+    axes.axvline(30, color="grey", linewidth=0.5, linestyle=":")
+    axes.set_xlim(0, 60)
+    axes.set_xlabel("time (us), supply ramp 0 to 1.8 V over the first 10 us")
+    axes.set_ylabel("bias supply current (uA)")
+    axes.set_title("Bias start-up at tt, schematic with the ota as load (signoff sim startup)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "plots")
     folder.mkdir(exist_ok=True)
     conversion(folder / "conversion_tt.png")
     bode(folder / "loop_tt.png")
+    linearity(folder / "inl_model.png")
+    startup(folder / "startup_tt.png")
 
 
 if __name__ == "__main__":

@@ -168,6 +168,19 @@ A coarse time step let the StrongARM resolve the wrong way
    30% more time points, and the ratio bench now counts decisions that
    contradict OUT by more than 2 mV (row ``decisions``, at most 0).
 
+The loop bench ran every corner at 1.8 V
+   The loop deck keeps its own ``.param vdd=1.8`` for hand runs, and in a
+   command bench that line comes after the header's, so ngspice took the later
+   one and the ss and ff runs were made at 1.8 V. The bench now sets the
+   line to the corner's supply and stops if the deck has no such line. At the
+   right supplies the loop gain is at least 72.1 dB (ss) and the phase margin
+   at least 71.6 degrees (ff), against 72.2 dB and 71.8 degrees before.
+
+ngspice's extreme values carry their location
+   ``meas ... max`` prints ``out_high = 1.80 at= -0.029``, which the figure
+   reader did not take as a figure, so the first model run stopped with no
+   output swing. The reader drops a trailing ``at=`` before it matches.
+
 Layout
 ------
 
@@ -252,3 +265,35 @@ Wrong decisions under mismatch are the comparator's offset
    point, and the reading is counts plus residue, so neither the ratio nor
    the intercept carries it. The row ``decisions`` is judged on the ratio
    runs without mismatch, where any such count is a simulation fault.
+
+Model
+-----
+
+The first model runner swapped fire and dump cycles
+   It read the decision flop's output in the same time step as the falling
+   clock edge that updates it, so each cycle was booked with the decision of
+   the cycle before, and a packet seemed to move OUT up. The runner samples
+   fire just before the rising edge.
+
+The first packet deck stepped D on the rising edges and stopped a cycle early
+   The phases take D at the falling edge, so its packets landed a cycle late,
+   and the run ended before the last edge that the clamp reading needs. The
+   deck steps D 1 ns after the falling edges and runs to 4.55 us.
+
+A model with the tracking term alone missed the extracted ratio by 0.015 points
+   On the extracted core the 8:1 ratio reads 0.054% low. The tracking term
+   (I_pd/Cint)/wt accounts for 0.039 points of it, which matches the SUM lag
+   that the ratio bench reads at the end of P2 (0.458 and 0.070 mV at tt).
+   The rest comes from the 22 fF that the extraction finds between plate A
+   and OUT. OUT ramps by I_pd T/(2 Cint) between the opening of S_ref and that
+   of S_fire, and plate A's coupling to OUT adds that much charge to each
+   packet, 0.0176% at 8 uA against 0.0022% at 1 uA. The model carries the
+   term with the coupling read from the extracted netlist, and agrees with
+   the transistors within 0.003 points at tt.
+
+SUM has no clamp above VSS in the model
+   When D is held at 1 by force, OUT sits at its low rail and the model's SUM
+   rises to about +0.2 V with nothing to stop it, as in the circuit, where no
+   junction on SUM is forward biased in that direction. Only the controller
+   bench's forced runs reach that state.
+

@@ -8,7 +8,6 @@ go in parallel, one ngspice process each.
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +21,10 @@ PERIOD = 200e-9
 FIRST_RISE = 100e-9
 RESET_CYCLES = 2
 WARMUP_CYCLES = 26
+LINEARITY_POINTS = 25
+LINEARITY_CYCLES = 65536
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+MEASURED_AT = re.compile(r"\s+at=\s*\S+$")
 SIGNALS = ("clk", "d", "out", "sum", "vref", "supply")
 
 DECK = """\
@@ -75,7 +77,15 @@ def environment(name):
     return value
 
 
-def write_deck(folder, name, ipd, cycles, supply=None, decision_path="decision_path"):
+def corner_supply(deck):
+    """The deck with its own supply parameter set to the corner's, since a later .param overrides the header's."""
+    line = ".param vdd=1.8\n"
+    if deck.count(line) != 1:
+        raise measure.MeasureError("the deck has no single '.param vdd=1.8' line to set to the corner's supply")
+    return deck.replace(line, f".param vdd={environment('SIGNOFF_VDD')}\n")
+
+
+def write_deck(folder, name, ipd, cycles, supply=None, decision_path="decision_path", source=None):
     """A deck of one run, and the wrdata file that it will write."""
     vdd = float(environment("SIGNOFF_VDD"))
     edges = RESET_CYCLES + WARMUP_CYCLES + cycles + 1
@@ -83,7 +93,7 @@ def write_deck(folder, name, ipd, cycles, supply=None, decision_path="decision_p
     output = folder / f"{name}.data"
     output.unlink(missing_ok=True)
     text = DECK.format(
-        name=name, ipd=ipd, ipd_na=ipd * 1e9, cycles=cycles, root=ROOT, vdd=vdd, supply=supply or vdd,
+        name=name, ipd=source or ipd, ipd_na=ipd * 1e9, cycles=cycles, root=ROOT, vdd=vdd, supply=supply or vdd,
         decision_path=decision_path,
         header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
         clock_delay=FIRST_RISE - 0.5e-9, reset_end=FIRST_RISE + RESET_CYCLES * PERIOD - 1e-9,
@@ -95,16 +105,24 @@ def write_deck(folder, name, ipd, cycles, supply=None, decision_path="decision_p
 
 
 def simulate(runs):
-    """Start every run's ngspice at once and wait for all. Returns the CPU seconds they took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    started = []
+    """Start every run's ngspice at once and wait for all. Returns each deck's CPU seconds."""
+    started = {}
     for deck, _ in runs:
         log = deck.with_suffix(".log").open("w")
-        started.append((deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)))
-    failed = [deck for deck, process in started if process.wait() != 0]
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+        started[process.pid] = deck
+    cpu, failed = {}, []
+    while started:
+        pid, status, usage = os.wait4(-1, 0)
+        deck = started.pop(pid, None)
+        if deck is None:
+            continue
+        cpu[deck] = usage.ru_utime + usage.ru_stime
+        if not os.WIFEXITED(status) or os.WEXITSTATUS(status):
+            failed.append(deck)
     if failed:
         sys.exit(f"ngspice failed on {', '.join(map(str, failed))}; see the .log beside each deck")
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return cpu
 
 
 def read_run(output, cycles):
@@ -137,10 +155,14 @@ def sum_at_fire_end(wave, value, guard=1e-9):
 
 
 def ratio(decision_path="decision_path"):
+    from . import model
+
     folder = Path(environment("SIGNOFF_DIR"))
     cycles = 250
-    runs = {name: write_deck(folder, name, ipd, cycles, decision_path=decision_path) for name, ipd in (("high", 8e-6), ("low", 1e-6))}
-    cpu = simulate(runs.values())
+    currents = {"high": 8e-6, "low": 1e-6}
+    runs = {name: write_deck(folder, name, ipd, cycles, decision_path=decision_path) for name, ipd in currents.items()}
+    blocks, loads = model.block_decks(folder)
+    cpu = simulate([*runs.values(), *((deck, None) for deck in blocks.values())])
     (high_wave, high, high_wrong), (low_wave, low, low_wrong) = (read_run(runs[name][1], cycles) for name in ("high", "low"))
 
     print(f"ratio_error_pct = {measure.ratio_error_pct(high, low, 8):.6g}")
@@ -155,7 +177,25 @@ def ratio(decision_path="decision_path"):
     vdd = float(environment("SIGNOFF_VDD"))
     delays = np.concatenate([measure.clock_fall_to_d(wave, vdd) for wave in (high_wave, low_wave)])
     print(f"clk_fall_to_d_ns = {np.max(delays) * 1e9:.4g}")
-    print(f"cpu_minutes_per_run = {cpu / 2 / 60:.4g}")
+    print(f"cpu_minutes_per_run = {(cpu[runs['high'][0]] + cpu[runs['low'][0]]) / 2 / 60:.4g}")
+
+    # the model at the same currents over the same window
+    logs = {name: deck.with_suffix(".log") for name, deck in blocks.items()}
+    logs["loads"] = loads
+    values = model.parameters(folder, logs)
+    model.print_parameters(values)
+    program = model.compile_model(folder, values)
+    model_high = model.model_reading(model.run_model(program, currents["high"], cycles), cycles)
+    model_low = model.model_reading(model.run_model(program, currents["low"], cycles), cycles)
+    transistor_ratio = high.packets / low.packets
+    model_ratio = model_high.packets / model_low.packets
+    transistor_error = (transistor_ratio / 8 - 1) * 100
+    model_error = (model_ratio / 8 - 1) * 100
+    print(f"model_ratio_8_to_1 = {model_ratio:.6g}")
+    print(f"model_ratio_error_signed_pct = {model_error:.6g}")
+    print(f"ratio_error_signed_pct = {transistor_error:.6g}")
+    print(f"model_diff_pct = {abs(model_ratio / transistor_ratio - 1) * 100:.6g}")
+    print(f"model_error_diff_points = {abs(model_error - transistor_error):.6g}")
 
 
 def brownout():
@@ -184,6 +224,39 @@ def brownout():
     print(f"density_last_100 = {density_end:.5g}")
     print(f"recovery_error_pct = {abs(density_end / density_before - 1) * 100:.4g}")
     print(f"supply_ua_last_100 = {mean_between(wave, 'supply', edges[back + after - 100], edges[back + after]) * 1e6:.5g}")
+
+
+def burst():
+    """1 uA with a 100 uA burst of 8 or 12 cycles from cycle 50 of the window, on the whole circuit and on the model."""
+    from . import model
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    cycles, start, quiet, loud = 250, 50, 1e-6, 100e-6
+    first = RESET_CYCLES + WARMUP_CYCLES
+    runs = {}
+    for length in (8, 12):
+        rise = FIRST_RISE + (first + start) * PERIOD
+        fall = rise + length * PERIOD
+        source = f"pwl(0 {quiet} {rise:.6g} {quiet} {rise + 1e-9:.6g} {loud} {fall:.6g} {loud} {fall + 1e-9:.6g} {quiet})"
+        runs[length] = write_deck(folder, f"burst_{length}", quiet, cycles, source=source)
+    blocks, loads = model.block_decks(folder)
+    simulate([*runs.values(), *((deck, None) for deck in blocks.values())])
+
+    logs = {name: deck.with_suffix(".log") for name, deck in blocks.items()}
+    logs["loads"] = loads
+    values = model.parameters(folder, logs)
+    program = model.compile_model(folder, values)
+    for length, (_, output) in runs.items():
+        wave = measure.read_wrdata(output, SIGNALS)
+        fired = measure.fire_pattern(wave, first, cycles, vdd)
+        charge = (quiet * cycles + (loud - quiet) * length) * PERIOD
+        printed = model.run_model(program, quiet, cycles, burst=(loud, start, length))
+        print(f"burst_{length}_ideal_packets = {charge / values['Q0']:.5g}")
+        print(f"burst_{length}_packets = {int(fired.sum())}")
+        print(f"burst_{length}_longest_run = {measure.longest_run(fired)}")
+        print(f"burst_{length}_model_packets = {printed['packets']:.0f}")
+        print(f"burst_{length}_model_longest_run = {printed['longest_run']:.0f}")
 
 
 def offset():
@@ -244,9 +317,11 @@ def subcircuit(text, name):
 def core_parasitics(text):
     """Wiring capacitance on SUM (port IN), on OUT, between the two and on plate A, from the core's extracted netlist.
 
+    Plate A's coupling to OUT counts in the load on OUT, and once more on its own under plate_out.
+
     Returns None for a schematic core, which carries no wiring capacitance.
     """
-    loads = {"sum": 0.0, "out": 0.0, "sum_out": 0.0, "plate": 0.0}
+    loads = {"sum": 0.0, "out": 0.0, "sum_out": 0.0, "plate": 0.0, "plate_out": 0.0}
     found = False
     for line in subcircuit(text, "lakelight_core"):
         words = line.split()
@@ -260,23 +335,24 @@ def core_parasitics(text):
             loads["sum"] += value
         elif "OUT" in nets:
             loads["out"] += value
+            if any(net.lower().endswith("plate_a") for net in nets):
+                loads["plate_out"] += value
         elif any(net.lower().endswith("plate_a") for net in nets):
             loads["plate"] += value
     return loads if found else None
 
 
-def loop():
+def loop_deck(folder):
     """The loop deck on a copy of the core that carries the core's own wiring capacitance at SUM, OUT and plate A."""
-    folder = Path(environment("SIGNOFF_DIR"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     loads = core_parasitics(netlist.read_text())
     extracted = loads is not None
     if not extracted:
-        loads = {"sum": 10e-15, "out": 20e-15, "sum_out": 0.0, "plate": 10e-15}
+        loads = {"sum": 10e-15, "out": 20e-15, "sum_out": 0.0, "plate": 10e-15, "plate_out": 0.0}
 
     dac = (ROOT / "spice/lakelight_dac.spice").read_text()
     if ".subckt lakelight_dac " not in dac:
-        sys.exit("spice/lakelight_dac.spice has no subcircuit lakelight_dac")
+        raise measure.MeasureError("spice/lakelight_dac.spice has no subcircuit lakelight_dac")
     dac = dac.replace(".subckt lakelight_dac ", ".subckt lakelight_dac_open ")
     dac = dac.replace("\n.ends", f"\ncplate plate_a VSS {loads['plate']:.6g}\n.ends")
     (folder / "open_dac.spice").write_text(dac)
@@ -284,31 +360,67 @@ def loop():
     deck = (ROOT / "benches/loop.sp").read_text()
     estimate = ".param sum_load=10f out_load=20f sum_out_load=0"
     if estimate not in deck:
-        sys.exit("benches/loop.sp has no line for the loads of its open copy")
+        raise measure.MeasureError("benches/loop.sp has no line for the loads of its open copy")
     deck = deck.replace(estimate, f".param sum_load={loads['sum']:.6g} out_load={loads['out']:.6g} sum_out_load={loads['sum_out']:.6g}")
+    deck = corner_supply(deck)
     title, body = deck.split("\n", 1)
     includes = [environment("SIGNOFF_HEADER"), str(netlist), folder / "open_dac.spice",
                 ROOT / "spice/lakelight_ota.spice", ROOT / "spice/lakelight_core.spice"]
-    (folder / "loop.sp").write_text(title + "\n" + "".join(f'.include "{path}"\n' for path in includes) + body)
+    path = folder / "loop.sp"
+    path.write_text(title + "\n" + "".join(f'.include "{include}"\n' for include in includes) + body)
+    return path, loads, extracted
 
-    log = folder / "loop.log"
-    with log.open("w") as stream:
-        if subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT).returncode:
-            sys.exit(f"ngspice failed on {folder / 'loop.sp'}; see {log}")
-    figures = [FIGURE.match(line.strip()) for line in log.read_text().splitlines()]
-    figures = [match.groups() for match in figures if match]
-    if not any(name == "pm_deg" for name, _ in figures):
-        sys.exit(f"the loop deck printed no phase margin; see {log}")
-    for name, value in figures:
-        print(f"{name} = {value}")
+
+def figures_from_text(text):
+    """Every 'name = number' line of a log, in order, with the 'at= x' that ngspice adds to a found extreme dropped."""
+    matches = [FIGURE.match(MEASURED_AT.sub("", line.strip())) for line in text.splitlines()]
+    return [(match.group(1), float(match.group(2))) for match in matches if match]
+
+
+def figures(log):
+    return figures_from_text(Path(log).read_text())
+
+
+def loop():
+    folder = Path(environment("SIGNOFF_DIR"))
+    deck, loads, extracted = loop_deck(folder)
+    simulate([(deck, None)])
+    printed = figures(deck.with_suffix(".log"))
+    if not any(name == "pm_deg" for name, _ in printed):
+        sys.exit(f"the loop deck printed no phase margin; see {deck.with_suffix('.log')}")
+    for name, value in printed:
+        print(f"{name} = {value:.7g}")
     print(f"loads_extracted = {int(extracted)}")
     for name, value in loads.items():
         print(f"{name}_load_ff = {value * 1e15:.4g}")
 
 
+def linearity():
+    """The model from 10 nA to 10 uA over 65,536-cycle windows, with its parameters from this corner's block runs."""
+    from . import model
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    values = model.block_parameters(folder)
+    model.print_parameters(values)
+    program = model.compile_model(folder, values)
+    currents = np.logspace(np.log10(10e-9), np.log10(10e-6), LINEARITY_POINTS)
+    counts = np.array([model.run_model(program, current, LINEARITY_CYCLES)["packets"] for current in currents])
+    inl = measure.endpoint_inl(currents, counts)
+    full_scale = 10e-6
+    inl_pct = inl / full_scale * 100
+    with (folder / "linearity.csv").open("w") as table:
+        table.write("current_a,count,inl_pct_of_10ua\n")
+        for current, count, error in zip(currents, counts, inl_pct):
+            table.write(f"{current:.6e},{count:.0f},{error:.6f}\n")
+    print(f"points = {len(currents)}")
+    print(f"count_10na = {counts[0]:.0f}")
+    print(f"count_10ua = {counts[-1]:.0f}")
+    print(f"inl_pct = {np.max(np.abs(inl_pct)):.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("ratio", "offset", "loop", "brownout"))
+    parser.add_argument("bench", choices=("ratio", "offset", "loop", "brownout", "linearity", "burst"))
     parser.add_argument("--decision-path", default="decision_path",
                         help="the file under benches/ that closes DEC to D (ratio only)")
     arguments = parser.parse_args()
@@ -316,7 +428,7 @@ def main():
         if arguments.bench == "ratio":
             ratio(arguments.decision_path)
         else:
-            {"offset": offset, "loop": loop, "brownout": brownout}[arguments.bench]()
+            {"offset": offset, "loop": loop, "brownout": brownout, "linearity": linearity, "burst": burst}[arguments.bench]()
     except measure.MeasureError as error:
         sys.exit(f"{arguments.bench}: {error}")
 

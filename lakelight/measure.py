@@ -151,3 +151,32 @@ def intercept_na(low, high, low_na, high_na):
     if gain <= 0:
         raise MeasureError("the reading does not rise with the input current")
     return (rate_low - gain * low_na) / gain
+
+
+def endpoint_inl(inputs, outputs):
+    """Deviation of each output from the line through the first and last, in input units."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    if len(inputs) < 3 or len(inputs) != len(outputs):
+        raise MeasureError("an endpoint fit needs at least three points with one output each")
+    gain = (outputs[-1] - outputs[0]) / (inputs[-1] - inputs[0])
+    if gain <= 0:
+        raise MeasureError("the outputs do not rise with the input")
+    return (outputs - outputs[0]) / gain - (inputs - inputs[0])
+
+
+def fire_pattern(wave, first_cycle, cycles, vdd, guard=1e-9):
+    """D for each of `cycles` cycles from rising edge number `first_cycle` on, sampled at the end of its P2."""
+    edges = rising_edges(wave.time, wave.signals["clk"], vdd / 2)
+    if first_cycle < 1 or len(edges) < first_cycle + cycles + 1:
+        raise MeasureError(f"the run has {len(edges)} clock cycles, and the window needs {first_cycle + cycles + 1}")
+    samples = edges[first_cycle + 1:first_cycle + cycles + 1] - guard
+    return np.interp(samples, wave.time, wave.signals["d"]) > vdd / 2
+
+
+def longest_run(fired):
+    """The most cycles in a row with D = 1."""
+    longest = current = 0
+    for value in fired:
+        current = current + 1 if value else 0
+        longest = max(longest, current)
+    return longest

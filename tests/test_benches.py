@@ -36,9 +36,10 @@ def test_core_parasitics():
     loads = benches.core_parasitics(EXTRACTED)
     assert loads["sum"] == pytest.approx(3.0e-13)
     assert loads["sum_out"] == pytest.approx(1.5e-12)
-    # plate A's coupling to OUT is counted once, on OUT
+    # plate A's coupling to OUT loads OUT, and is given again on its own
     assert loads["out"] == pytest.approx(20e-15 + 2.2e-14)
     assert loads["plate"] == pytest.approx(1.5e-13)
+    assert loads["plate_out"] == pytest.approx(2.2e-14)
 
 
 def test_schematic_core_has_no_parasitics():

@@ -202,3 +202,42 @@ def test_clock_fall_to_d_without_decisions():
     wave = synthetic(0.0, NOMINAL_STEP, 60)
     with pytest.raises(measure.MeasureError, match="never changes"):
         measure.clock_fall_to_d(wave, VDD)
+
+
+def test_endpoint_inl_of_a_straight_line_is_zero():
+    currents = np.logspace(-8, -5, 21)
+    assert np.max(np.abs(measure.endpoint_inl(currents, 3 + 5e9 * currents))) < 1e-18
+
+
+def test_endpoint_inl_of_a_bow():
+    currents = np.linspace(0, 10e-6, 11)
+    counts = 5e9 * currents * (1 + 1e-3 * currents / 10e-6)
+    inl = measure.endpoint_inl(currents, counts)
+    # a packet that grows by k over the range bows the transfer by k/4 of full scale at mid-range
+    assert inl[5] == pytest.approx(-10e-6 * 1e-3 / 4, rel=0.01)
+    assert inl[0] == inl[-1] == 0
+
+
+def test_endpoint_inl_refuses_a_falling_transfer():
+    with pytest.raises(measure.MeasureError, match="do not rise"):
+        measure.endpoint_inl([1, 2, 3], [3, 2, 1])
+
+
+def test_endpoint_inl_needs_three_points():
+    with pytest.raises(measure.MeasureError, match="three points"):
+        measure.endpoint_inl([1, 2], [1, 2])
+
+
+def test_fire_pattern_and_longest_run():
+    wave = synthetic(rise_of(8000), NOMINAL_STEP, 100)
+    fired = measure.fire_pattern(wave, 28, 60, VDD)
+    value = measure.reading(wave, 28, 60, VDD)
+    assert fired.sum() == value.count
+    assert measure.longest_run([0, 1, 1, 0, 1, 1, 1, 0]) == 3
+    assert measure.longest_run([1, 1, 1, 0, 1, 1]) == 3
+    assert measure.longest_run([0, 0]) == 0
+
+
+def test_fire_pattern_window_longer_than_run():
+    with pytest.raises(measure.MeasureError, match="clock cycles"):
+        measure.fire_pattern(synthetic(rise_of(1000), NOMINAL_STEP, 50), 28, 60, VDD)

@@ -1,0 +1,104 @@
+"""Controller benches in Icarus: the self-checking bench around the model, and the reset test."""
+
+import argparse
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\d+)$")
+DESIGN = ("rtl/lakelight_controller.sv", "model/lakelight_model.sv")
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
+
+
+class LogicError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Bench:
+    name: str
+    top: str
+    tally: str
+    result: str
+
+
+BENCHES = (
+    Bench("logic", "benches/logic_tb.sv", tally="checks", result="failures"),
+    Bench("reset", "benches/reset_tb.sv", tally="checkpoints", result="unknown_outputs"),
+)
+
+
+def cell_models():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LogicError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    paths = [folder / name for name in CELL_MODELS]
+    for path in paths:
+        if not path.is_file():
+            raise LogicError(f"no cell models at {path}")
+    return paths
+
+
+def sources(bench):
+    return [ROOT / bench.top] + [ROOT / name for name in DESIGN] + cell_models()
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = int(match.group(2))
+    return figures
+
+
+def simulate(bench, files, folder):
+    """Compile and run one bench, and return the figures that it printed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / f"{bench.name}.vvp"
+    compile_log = folder / f"{bench.name}.compile.log"
+    run_log = folder / f"{bench.name}.log"
+
+    with compile_log.open("w") as stream:
+        command = ["iverilog", "-g2012", *DEFINES, "-o", str(program), *map(str, files)]
+        if subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode:
+            raise LogicError(f"{bench.name}: iverilog failed; see {compile_log}")
+
+    with run_log.open("w") as stream:
+        if subprocess.run(["vvp", "-n", str(program)], stdout=stream, stderr=subprocess.STDOUT).returncode:
+            raise LogicError(f"{bench.name}: vvp failed; see {run_log}")
+
+    figures = read_figures(run_log.read_text())
+    for name in (bench.tally, bench.result):
+        if name not in figures:
+            raise LogicError(f"{bench.name}: the run printed no {name}; see {run_log}")
+    if figures[bench.tally] == 0:
+        raise LogicError(f"{bench.name}: the run made no checks; see {run_log}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", help="folder for the logs (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("logic: give a folder, or run under signoff with SIGNOFF_DIR set")
+
+    try:
+        for bench in BENCHES:
+            figures = simulate(bench, sources(bench), Path(folder))
+            print(f"{bench.tally} = {figures[bench.tally]}")
+            print(f"{bench.result} = {figures[bench.result]}")
+    except LogicError as error:
+        sys.exit(f"logic: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,94 @@
+module lakelight_controller #(
+    parameter int WINDOW_BITS = 16,
+    parameter int RUN_LIMIT = 16
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   decision,
+    output logic                   fire,
+    output logic [WINDOW_BITS-1:0] count,
+    output logic                   valid,
+    output logic                   overrange
+);
+
+    localparam int RUN_BITS = $clog2(RUN_LIMIT + 2);
+
+    // reset release in step with the falling edge
+    logic [1:0] reset_sync;
+    logic       run_n;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign run_n = reset_sync[1];
+
+    // decision flop
+    logic decision_q;
+    logic decision_count;
+
+    always_ff @(negedge clk or negedge run_n) begin
+        if (!run_n) decision_q <= 1'b0;
+        else        decision_q <= decision;
+    end
+
+    // The flop drives fire and the counter through separate kit buffers, so the
+    // load on the fire path does not depend on where the counter is placed.
+    sky130_fd_sc_hd__buf_2 fire_buffer  (.A(decision_q), .X(fire));
+    sky130_fd_sc_hd__buf_2 count_buffer (.A(decision_q), .X(decision_count));
+
+    // window and packet count
+    logic [WINDOW_BITS-1:0] cycle;
+    logic [WINDOW_BITS-1:0] fires;
+    logic [WINDOW_BITS-1:0] fires_next;
+    logic                   window_end;
+    logic                   saturated;
+
+    assign window_end = &cycle;
+    assign fires_next = (decision_count && !(&fires)) ? fires + 1'b1 : fires;
+    assign saturated  = &fires_next;
+
+    // run of fire cycles, counted across windows
+    logic [RUN_BITS-1:0] run;
+    logic [RUN_BITS-1:0] run_next;
+    logic                long_run;
+    logic                long_run_next;
+
+    assign run_next      = !decision_count ? '0 : (run > RUN_LIMIT ? run : run + 1'b1);
+    assign long_run_next = long_run || (run_next > RUN_LIMIT);
+
+    // the first window after reset still repays the charge drawn while the loop was held
+    logic primed;
+
+    always_ff @(negedge clk or negedge run_n) begin
+        if (!run_n) begin
+            cycle     <= '0;
+            fires     <= '0;
+            run       <= '0;
+            long_run  <= 1'b0;
+            primed    <= 1'b0;
+            count     <= '0;
+            valid     <= 1'b0;
+            overrange <= 1'b0;
+        end else begin
+            cycle <= cycle + 1'b1;
+            run   <= run_next;
+            valid <= 1'b0;
+            if (window_end) begin
+                fires    <= '0;
+                long_run <= 1'b0;
+                primed   <= 1'b1;
+                if (primed) begin
+                    count     <= fires_next;
+                    valid     <= 1'b1;
+                    overrange <= long_run_next || saturated;
+                end
+            end else begin
+                fires    <= fires_next;
+                long_run <= long_run_next;
+            end
+        end
+    end
+
+endmodule
