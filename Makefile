@@ -8,17 +8,22 @@ JOBS ?= $(shell nproc)
 MODEL_JOBS ?= $(shell echo $$(( $(JOBS) * 3 / 2 )))
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup build test signoff pytest demo plots gmid layout crossings clean
+.PHONY: all setup build test signoff pytest demo plots gmid layout extract crossings clean
 
 all: build
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest matplotlib klayout
 
-build: setup gmid layout
+build: setup gmid layout extract
 
 layout:
 	$(KLAYOUT_PYTHON) layout/lakelight_core.py build/layout/lakelight_core.gds
+
+# Magic's extraction of the core with each finger's devices merged, which the converter's benches simulate
+extract: layout
+	signoff extract $(CORE_CONFIG) lakelight_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lakelight_core.spice build/extracted/lakelight_core_merged.spice
 
 gmid:
 	$(PYTHON) design/gmid.py --out build/gmid
@@ -34,10 +39,10 @@ signoff:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-demo: setup layout
+demo: setup extract
 	$(PYTHON) -m lakelight.demo
 
-plots: setup layout
+plots: setup extract
 	$(PYTHON) -m lakelight.demo
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) startup --corner tt
@@ -47,7 +52,7 @@ plots: setup layout
 
 # once, outside CI: each block's shortest bench at the crossings, then the whole-circuit cases
 # every step runs, and the target fails at the end if any of them failed
-crossings: setup layout
+crossings: setup extract
 	@mkdir -p build/crossings; rm -f build/crossings/failed
 	signoff sim design/crossings.toml startup rearm loop comparator phases fire_timing --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || echo blocks >> build/crossings/failed
 	signoff sim design/crossings_core.toml core --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/core > build/crossings/core.log 2>&1 || echo core >> build/crossings/failed

@@ -183,3 +183,41 @@ The ratio moves by at most 0.0014 points with mismatch, against a limit of
 ratio does not see. The decisions counted against OUT are the comparator's
 own offset in these samples (OUT sits from 45 mV below to 16 mV above VREF
 at those edges), as doc/failures.rst explains.
+
+Overload burst on the whole circuit
+-----------------------------------
+
+The overload case of the design review (PR1) was run once at tt by
+``signoff sim design/crossings.toml burst --corner tt``: 1 uA, then 100 uA
+for 8 or for 12 cycles from cycle 50 of a 250-cycle window, then 1 uA again,
+with the extracted core and the stand-in decision path of
+benches/decision_path_standin.spice. The same bench ran the model with its
+parameters from the block runs of that corner over the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Burst
+     - Packets for the input charge
+     - Packets, whole circuit
+     - Packets, model
+     - Longest run of D = 1, whole circuit
+     - Longest run, model
+   * - 8 cycles
+     - 77.5
+     - 46
+     - 46
+     - 30
+     - 31
+   * - 12 cycles
+     - 107.0
+     - 49
+     - 50
+     - 34
+     - 35
+
+About 31 and 58 packets of charge enter uncounted through SUM's junctions.
+Both bursts leave a run of more than 16 fire cycles, so the controller flags
+both windows, while a threshold of 32 would have missed the 8-cycle burst.
+The model's rails and clamp give the same count within one packet and the
+same run within one cycle.

@@ -61,7 +61,7 @@ First review
      - Serious
      - The controller also flags overrange when D stays 1 for more than 32
        cycles in a row. PR1 lowers the threshold to 16.
-     - Controller bench, half-window overload (not built yet)
+     - ``logic`` bench, half-window overload
    * - DR6
      - A residue converted with the nominal Cint/Cref carries the real
        packet's 1 to 2% deviation: 0.05 to 0.1% of the 8:1 ratio and 0.7 to
@@ -83,15 +83,15 @@ First review
        so plate A swings by VREF + OUT/A0.
      - Minor
      - Corrected in the model's equations.
-     - The project row on the model's ratio error against the
-       transistors', and its planted fault (PR4, not built yet)
+     - ``tests/test_model.py::test_gain_term_sign``, which fails with the
+       sign flipped. The row model_error cannot resolve the sign (PR4)
    * - DR9
      - The first window after a reset with light present carries about 4 extra
        counts, the charge drawn while the loop was held.
      - Minor
      - valid rises from the second window after reset, and benches run at
        least 25 warm-up cycles.
-     - Controller bench, reset sequence (not built yet)
+     - ``logic`` bench, reset sequence
 
 Second review
 -------------
@@ -160,7 +160,7 @@ and timed in OpenSTA for these cases.
      - The controller's SDC sets a 1 ns transition on clk and the D pin's load
        plus route on fire, and bounds the path at 2.5 ns, keeping 0.5 ns for
        the top-level wires.
-     - Flow bench (not built yet)
+     - ``flow`` bench. PR2 replaced the fixed 2.5 ns bound
    * - CR3
      - The kit's flow platform carries only the typical library. The stand-in
        times to 2.03 ns at ss_n40C_1v60 but 1.68 ns at ss_100C_1v60, so a
@@ -168,14 +168,15 @@ and timed in OpenSTA for these cases.
      - Minor
      - The flow names ss_n40C_1v60 for the max-delay check and ff_n40C_1v95
        for hold.
-     - Flow bench (not built yet)
+     - ``flow`` bench, which times each library corner on its own
    * - CR4
      - No whole-circuit run places D near its bound. The stand-in gives
        1.2 ns at ss and 0.5 ns at ff against 3 ns.
      - Minor
      - A crossing run lengthens the path with kit delay cells until D arrives
        at 3 ns at the fast corner.
-     - Crossing run (not run yet)
+     - Crossing run ``ratio_late`` at ff (doc/crossings.rst): 0.050% with no
+       wrong decision
    * - CR5
      - A gate-level netlist of the whole controller in the transistor benches
        would take hours: a counter-sized netlist of 134 kit cells reached
@@ -190,7 +191,8 @@ and timed in OpenSTA for these cases.
      - Minor
      - The benches release RST_N at a CLK rise. The controller will
        synchronise its deassertion to the falling clock edge.
-     - Whole-circuit benches; controller reset test (not built yet)
+     - Whole-circuit benches, and the ``logic`` bench, which releases rst_n
+       just before and after both clock edges
 
 Review of the first circuit
 ---------------------------
@@ -291,9 +293,10 @@ netlists and the plan.
      - overrange after more than 16 cycles of D = 1 in a row, counted across
        windows, or a saturated count. The model gets OUT's rails and SUM's
        clamp.
-     - Controller bench with the 8- and 12-cycle bursts, and one
-       whole-circuit run of the burst beside the model's count (not built
-       yet)
+     - ``logic`` bench (both bursts raise overrange, and the next quiet
+       window clears it). The whole-circuit run of the bursts at tt
+       (doc/crossings.rst) counted 46 and 49 packets with runs of 30 and 34,
+       against the model's 46 and 50 with runs of 31 and 35
    * - PR2
      - A bound of 2.5 ns on clk fall to fire at ss_n40C_1v60 leaves 0.37 ns
        over the stand-in path's 2.03 ns plus 5% derate. The routed flop's
@@ -306,8 +309,10 @@ netlists and the plan.
        converted to the timer's scale by timing the same path in both tools.
        The decision flop drives fire through its own buffer and the counter
        through another.
-     - The flow bench's slack rows, and fire_margin with the routed path
-       (not built yet)
+     - ``flow`` bench rows (setup slack 2.12 ns slow and 2.82 ns fast on
+       the bound), and ``fire_timing`` with the routed path (margin at least
+       3.47 ns at ff). fire_delay turned out to be the tighter row at both
+       corners, so the SDC takes its bound from the tighter of the two (MR1)
    * - PR3
      - LVS of the drawn core fails on the estimated wire load at plate A that
        stayed in the DAC's subcircuit, because ideal elements fail LVS, so
@@ -327,4 +332,50 @@ netlists and the plan.
      - A project row holds the model's ratio error to the transistors' within
        0.01 percentage points at every corner. A planted model fault that
        drops the tracking term must fail it.
-     - That row and its fault (not built yet)
+     - The row model_error (0.0013 to 0.0026 points over the corners)
+       and the planted fault tests/faults/model_without_tracking.patch
+
+Review of the built model, controller and flow
+----------------------------------------------
+
+Building the model and the controller changed the plan in four places: the
+model's packet gained a term for plate A's coupling to OUT, the SDC bound came
+from the tighter of fire_margin and fire_delay, the clock tree was limited to
+clkbuf_2 and clkbuf_4 to keep the routed decision path small in the
+transistor benches, and the reset synchroniser was left out of that path. One
+reviewer with no part in the work read the specification and the changed
+plan, reran the flow and the stand-in timing, and ran the model and the core
+in ngspice for the cases below. The coupling term's sign and size (a core run
+with the coupling scaled up 100 times agreed within 5%), INL from the raw
+count, hold and removal at the fast corner, the missing synchroniser and the
+run-length logic at 10 uA at ff gave no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR1
+     - The SDC bound was converted with the stand-in path's ratio of OpenSTA
+       to ngspice (1.675 at ss, 1.312 at ff). The routed path reads 1.580 and
+       1.256, so a routed path just meeting the 5.02 ns slow bound with the
+       5% derate would take 3.03 ns in ngspice and miss fire_delay while the
+       slow setup row passed.
+     - Minor
+     - The bound is converted with the routed path's own ratio: 4.73 ns slow
+       and 3.76 ns fast. The flow bench prints the fire path's delay before
+       the derate (fire_path_slow_ns, fire_path_fast_ns) for the conversion.
+     - ``fire_timing`` rows fire_delay and fire_margin on the routed path,
+       and the ``flow`` bench's setup rows
+   * - MR2
+     - model_error cannot see the sign of the gain term (DR8). Flipping it
+       moves the row by 0.0004 to 0.0035 points for A0 from 79 dB down to
+       60 dB, always under 0.01.
+     - Minor, a false coverage claim
+     - A known-answer test of the model with A0 = 2, where the right sign
+       lowers the count.
+     - ``tests/test_model.py::test_gain_term_sign``

@@ -28,9 +28,10 @@ set_load 0.025 [get_ports fire]
 # clock pin; the max side of this output delay gives way to the bound below
 set_output_delay -clock clk -clock_fall 0 [get_ports fire]
 
-# clock fall to fire, from fire_margin and fire_delay at ss and ff (flow/README.md);
-# a session with both corners loaded gets the tighter bound at both
-set fire_bounds {slow 5.02 fast 3.93}
+# clock fall to fire, from fire_delay at ss and ff scaled by the routed path's
+# OpenSTA to ngspice ratio (flow/README.md); a session with both corners loaded
+# gets the tighter bound at both
+set fire_bounds {slow 4.73 fast 3.76}
 if {[info exists ::lakelight_corner]} {
     set fire_bound [dict get $fire_bounds $::lakelight_corner]
 } else {

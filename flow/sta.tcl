@@ -25,6 +25,10 @@ extract_parasitics -ext_model_file $rules/rules.openrcx.sky130A.$rc.calibre
 write_spef $out/$corner.spef
 read_spef $out/$corner.spef
 
+# the fire path's delay before the derate, for the bound's conversion to ngspice's scale
+set fire_plain [lindex [find_timing_paths -path_delay max -to [get_ports fire]] 0]
+set fire_path [format %.4f [sta::time_sta_ui [expr {$::fire_bound * 1e-9 - [$fire_plain slack]}]]]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 set sta_recovery_removal_checks_enabled 1
@@ -63,3 +67,4 @@ puts "fire_slack_${corner}_ns = [worst -path_delay max -to [get_ports fire]]"
 puts "fire_hold_slack_${corner}_ns = [worst -path_delay min -to [get_ports fire]]"
 puts "recovery_slack_${corner}_ns = [async max]"
 puts "removal_slack_${corner}_ns = [async min]"
+puts "fire_path_${corner}_ns = $fire_path"

@@ -18,6 +18,7 @@ FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$"
 ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 MAIN = [f"setup_slack_{corner}_ns" for corner in CORNERS] + [f"hold_slack_{corner}_ns" for corner in CORNERS]
 EXTRA = [f"{check}_slack_{corner}_ns" for check in ("fire", "fire_hold", "recovery", "removal") for corner in CORNERS]
+EXTRA += [f"fire_path_{corner}_ns" for corner in CORNERS]
 
 
 class FlowError(Exception):

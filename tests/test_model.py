@@ -50,3 +50,15 @@ def test_model_run_without_its_figures(tmp_path):
     program.write_text("not a program\n")
     with pytest.raises(measure.MeasureError, match="failed"):
         model.run_model(program, 1e-6, 250)
+
+
+def test_gain_term_sign(tmp_path):
+    # SUM is on the inverting input, so OUT above VREF pulls SUM below VSS and enlarges the packet.
+    # A gain of 2 makes that visible in the count, which must then fall.
+    packets = {}
+    for name, gain in (("ideal", 1e9), ("low", 2.0)):
+        folder = tmp_path / name
+        folder.mkdir()
+        program = model.compile_model(folder, {"A0": gain})
+        packets[name] = model.run_model(program, 8e-6, 2000)["packets"]
+    assert packets["low"] < packets["ideal"] - 5

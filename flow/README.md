@@ -38,6 +38,8 @@ straight from the decision flop, or when a figure cannot be read.
 | hold_slack_slow_ns, hold_slack_fast_ns | worst min slack: hold and removal |
 | route_violations | last violation count of the detailed router (5_2_route.log) |
 | fire_slack_*_ns, fire_hold_slack_*_ns | the fire bound, and fire moving no earlier than CLK falls |
+| fire_path_*_ns | the fire path's delay before the derate, for the bound's conversion |
+| decision_path_changed | 1 when benches/decision_path.spice differs from the path written from this run |
 | recovery_slack_*_ns, removal_slack_*_ns | asynchronous checks on the reset pins |
 
 The flow takes about 1 min 45 s on two cores, and the whole bench 2 to 3 minutes.
@@ -66,37 +68,47 @@ register in step with the falling edge.
 
 The whole-circuit bench fire_timing measures, in ngspice, the delay from CLK
 falling at the clock pin to D at the D pin (t_fire_ns) and how long D has
-settled before FIREB or DUMP first moves (p2_margin_ns). Two rows of the
-specification bear on the delay. fire_margin needs at least 1 ns of margin,
-so the delay may grow by the margin less 1 ns, and fire_delay holds it to
-3 ns. The stand-in path (benches/decision_path_standin.spice) was timed both ways:
+settled before FIREB or DUMP first moves (p2_margin_ns). Two rows bear on the
+delay. fire_margin needs at least 1 ns of margin, so the delay may grow by the
+margin less 1 ns, and fire_delay holds it to 3 ns. OpenSTA reads the same
+cells longer than ngspice, so each allowance is scaled by the ratio of the two
+tools' delays on the same path before it goes into the SDC.
 
-    signoff sim signoff/lakelight.toml fire_timing --corner ss,ff --out build/signoff/fire
+The first routing took its ratio from the stand-in path
+(benches/decision_path_standin.spice), timed in OpenSTA by flow/standin.tcl with
+the same loads and a 1 ns clock transition. The routed path has another cell
+mix and reads a lower ratio, so the bound now comes from the routed path
+itself: the fire path's delay before the derate from the flow bench
+(fire_path_slow_ns, fire_path_fast_ns) against t_fire_ns of fire_timing, which
+includes the routed path.
+
+    signoff sim signoff/lakelight.toml flow --corner tt
+    signoff sim signoff/lakelight.toml fire_timing --corner ss,ff
     sta -no_init -exit flow/standin.tcl
-
-OpenSTA times the same four cells with the same loads (10 fF on the clock
-leaf, 20 fF of wire and 11.1 fF of D pin on the output) and a 1 ns clock
-transition. Note that the library measures slew from 20% to 80%, so this edge
-is slower than the bench's 1 ns ramp. The ratio takes up that difference
-along with the gap between the bench's corners (1.62 V at -40 C, 1.98 V at
-85 C) and the libraries'.
 
 | | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| t_fire_ns, ngspice | 1.2691 | 0.5395 |
-| p2_margin_ns, ngspice | 6.348 | 3.641 |
-| stand-in delay, OpenSTA | 2.1260 ns | 0.7078 ns |
-| ratio OpenSTA / ngspice | 1.675 | 1.312 |
-| allowed by fire_margin, ngspice | 6.617 ns | 3.181 ns |
-| allowed by fire_margin, OpenSTA | 11.08 ns | 4.17 ns |
-| allowed by fire_delay (3 ns), OpenSTA | 5.03 ns | 3.94 ns |
-| bound in the SDC | 5.02 ns | 3.93 ns |
+| stand-in path: t_fire_ns, ngspice | 1.269 | 0.540 |
+| stand-in path: delay in OpenSTA | 2.126 ns | 0.708 ns |
+| stand-in ratio, OpenSTA / ngspice | 1.675 | 1.312 |
+| routed path: t_fire_ns, ngspice | 1.574 | 0.712 |
+| routed path: p2_margin_ns, ngspice | 6.043 | 3.471 |
+| routed path: fire path in OpenSTA, no derate | 2.486 ns | 0.894 ns |
+| routed ratio, OpenSTA / ngspice | 1.579 | 1.256 |
+| allowed by fire_margin, OpenSTA | 10.45 ns | 4.00 ns |
+| allowed by fire_delay (3 ns), OpenSTA | 4.74 ns | 3.77 ns |
+| bound in the SDC | 4.73 ns | 3.76 ns |
 
 fire_delay is the tighter row at both corners, so it sets the bound, rounded
-down. The bound is a set_max_delay from the falling edge of clk to fire that
-counts the clock tree's latency. The SDC picks it by the Tcl variable
-lakelight_corner (slow or fast), which sta.tcl sets. The flow's session loads
-both corners and gets the tighter bound at both.
+down. With the stand-in ratio the bounds were 5.02 and 3.93 ns, which would
+have let a routed path reach 3.03 ns in ngspice at ss. Note that the library
+measures slew from 20% to 80%, so OpenSTA's 1 ns edge is slower than the
+bench's 1 ns ramp, and the bench's corners (1.62 V at -40 C, 1.98 V at 85 C)
+differ from the libraries'. The ratio takes up both. The bound is a
+set_max_delay from the falling edge of clk to fire that counts the clock
+tree's latency. The SDC picks it by the Tcl variable lakelight_corner (slow or
+fast), which sta.tcl sets. The flow's session loads both corners and gets the
+tighter bound at both.
 
 ## Results
 
@@ -105,12 +117,12 @@ Figures of `signoff sim signoff/lakelight.toml flow --corner tt`, with the
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack | 2.411 ns | 2.992 ns |
-| hold slack | 0.130 ns | 0.104 ns |
-| fire bound slack | 2.411 ns | 2.992 ns |
-| fire hold slack | 2.216 ns | 0.800 ns |
-| recovery slack | 81.26 ns | 80.52 ns |
-| removal slack | 0.130 ns | 0.104 ns |
+| setup slack | 2.120 ns | 2.821 ns |
+| hold slack | 0.140 ns | 0.107 ns |
+| fire bound slack | 2.120 ns | 2.821 ns |
+| fire hold slack | 2.216 ns | 0.801 ns |
+| recovery slack | 81.27 ns | 80.52 ns |
+| removal slack | 0.140 ns | 0.107 ns |
 
 The detailed router ends with no violation. The die is 82 um x 82 um and holds
 60 flip-flops. The worst hold slack at both corners is the removal check from
@@ -139,6 +151,6 @@ fire_timing with the routed path (`signoff sim signoff/lakelight.toml fire_timin
 
 | Corner | t_fire_ns | p2_margin_ns |
 |---|---|---|
-| ss | 1.573 | 6.043 |
-| tt | 0.970 | 4.183 |
-| ff | 0.711 | 3.472 |
+| ss | 1.574 | 6.043 |
+| tt | 0.971 | 4.181 |
+| ff | 0.712 | 3.471 |
