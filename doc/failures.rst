@@ -249,6 +249,12 @@ A deck rerun by hand gave other figures
    ``ngbehavior=hsa``) in the environment and the recorded command does not
    show it. A hand rerun must set that variable to the run's spice folder.
 
+make demo read the waveforms of an earlier run
+   signoff refused the demo's out folder, which held files of a run made by an
+   earlier signoff, and the demo went on to read the old waveforms in it and
+   printed their readings as if they were new. The demo now removes its own
+   folder first and stops when signoff exits with an error.
+
 A repeated time stamp stopped a mismatch run
    In one mismatch sample of the ratio bench at tt, ngspice took steps of
    femtoseconds at the end of a falling clock edge, shorter than the printed
@@ -296,4 +302,33 @@ SUM has no clamp above VSS in the model
    rises to about +0.2 V with nothing to stop it, as in the circuit, where no
    junction on SUM is forward biased in that direction. Only the controller
    bench's forced runs reach that state.
+
+Controller and flow
+-------------------
+
+A clock tree of clkbuf_16 doubled the whole-circuit runs
+   The flow's first clock tree put two clkbuf_16 (40 transistors each) on the
+   decision flop's branch. With that routed path a 250-cycle ratio run took
+   10.9 CPU minutes at tt against 5.4 with the stand-in path. The flow's tree
+   is limited to clkbuf_2 and clkbuf_4 (CTS_BUF_LIST), which sixty registers
+   at 5 MHz do not miss.
+
+The fire bound was converted with the stand-in path's ratio
+   OpenSTA reads the stand-in path 1.675 times longer than ngspice at ss, and
+   the routed path only 1.580 times, so a routed path at the old 5.02 ns bound
+   could have taken 3.03 ns in ngspice and missed fire_delay while the flow's
+   slow setup row passed (design review MR1). The bound is converted with the
+   routed path's own ratio, 4.73 ns slow and 3.76 ns fast.
+
+CI took 42 minutes with the model and the controller in
+   The first CI run with every bench and the planted faults passed in 42
+   minutes (2,526 s) on 8 cores. The 18 whole-circuit runs of the ratio and
+   offset benches took 27 minutes together, and the model fault reran the
+   ratio bench at three corners in another 12. Magic writes each of the core's
+   87 fingers as a device of its own. Merging them into the 13 devices of the
+   schematic (layout/merge_fingers.py), with every wiring capacitance kept,
+   cut a 60-cycle run from 98 s to 61 s with the same number of time points.
+   The 8:1 ratio error at tt went from 0.05335% to 0.05356%, in a run that
+   also had the routed path's wiring from a later flow run. The converter's
+   configuration simulates the merged netlist.
 

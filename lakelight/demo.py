@@ -4,6 +4,7 @@ Runs the ratio bench with `signoff sim` and reads its waveforms again. The exit
 status says whether the circuit converts; sign-off is `make test`.
 """
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,10 +17,14 @@ CYCLES = 250
 
 
 def main():
+    # signoff refuses an out folder with files of an earlier run, and the old waveforms must not be read
+    shutil.rmtree(OUT, ignore_errors=True)
     command = ["signoff", "sim", "signoff/lakelight.toml", "ratio", "--corner", "tt", "--out", str(OUT)]
     print(" ".join(command), flush=True)
     run = subprocess.run(command, capture_output=True, text=True)
     print(run.stdout + run.stderr, end="")
+    if run.returncode not in (0, 1):
+        sys.exit(f"signoff sim could not run the ratio bench (exit {run.returncode})")
 
     folder = OUT / "spec/ratio/tt"
     readings = {}

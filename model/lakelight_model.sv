@@ -1,6 +1,5 @@
-// Real-number model of the converter, one update for each clock cycle.
-// Charges are in coulombs, voltages in volts, currents in amperes.
 module lakelight_model #(
+    // SI units
     parameter real PERIOD      = 200e-9,
     parameter real VREF        = 1.0,
     parameter real CINT        = 40e-12,

@@ -1,0 +1,668 @@
+Lakelight datasheet
+===================
+
+Lakelight is the monitor-photodiode front end of a laser bias controller on
+the SKY130 1.8 V MOS devices. It converts a photocurrent of 10 nA to 10 uA
+into a count by charge balancing. The photodiode discharges a summing node
+(SUM) that a two-stage Miller OTA holds at VSS through a 40 pF integrating
+capacitor, and in every cycle of the 5 MHz clock a StrongARM comparator
+decides whether a packet of Cref x VREF = 2.5 pC is returned to SUM. Over a
+window of 65,536 cycles the conversion controller counts the packets, so the
+reading rests on the capacitor ratio Cint/Cref = 16 and on VREF, not on a
+resistor. The analog macro holds a beta-multiplier bias with start-up, the
+core (OTA, charge-packet DAC and Cint, drawn and extracted), the comparator
+and the phase generator. The controller is synthesised and routed by the
+PDK's OpenROAD flow.
+
+Every figure below names its source: the real-number model, the schematic, or
+the extracted layout of the core with the other blocks as schematics. The
+command that made it is given with it. ``signoff run`` is the whole sign-off
+in CI, and ``signoff sim CONFIG BENCH --corner C`` runs one bench.
+
+Pins
+----
+
+Analog macro ``lakelight`` (spice/lakelight.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V; VSS is also the virtual ground of SUM
+   * - VREF
+     - in
+     - 1.0 V packet reference from the board; every cycle draws the same
+       2.5 pC from it, whatever the light
+   * - IN
+     - in
+     - photodiode cathode side; the photocurrent flows out of SUM
+   * - CLK
+     - in
+     - 5 MHz conversion clock; the comparator decides at the rising edge and
+       P2 occupies the low half
+   * - DEC
+     - out
+     - the comparator's latched decision, to the controller's ``decision``
+   * - D
+     - in
+     - the controller's ``fire``, which steers the packet of the current P2
+
+Conversion controller ``lakelight_controller`` (rtl/lakelight_controller.sv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 5 MHz conversion clock
+   * - rst_n
+     - in
+     - 1
+     - reset, active low, asserted asynchronously and released in step with
+       the falling clock edge; fire and every output are 0 during reset
+   * - decision
+     - in
+     - 1
+     - DEC from the analog macro
+   * - fire
+     - out
+     - 1
+     - the decision flop, captured at the falling edge, to D of the macro
+   * - count
+     - out
+     - 16
+     - packets counted over the last complete window of 65,536 cycles,
+       saturating at 65,535
+   * - valid
+     - out
+     - 1
+     - one-cycle strobe when count is loaded, from the second window after
+       reset
+   * - overrange
+     - out
+     - 1
+     - the last window held fire at 1 for more than 16 cycles in a row (the
+       run counted across windows), or its count saturated
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 5 MHz, 1 ns edges from a 50 Ohm source
+   * - VREF
+     - 1.0 V through 10 Ohm with 100 nF off chip
+   * - Input
+     - 10 nA to 10 uA (full scale 12.5 uA at one packet a cycle)
+   * - Photodiode
+     - 1 pF with a 1 GOhm shunt
+   * - Reset
+     - rst_n low for at least two clock cycles
+
+The sign-off corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
+MIM high) and ff (1.98 V, 85 C, resistors and MIM low). The crossings of
+these ranges were run once outside CI and are reported in doc/crossings.rst.
+
+Characteristics
+---------------
+
+The figures come from ``signoff run signoff/lakelight.toml`` in CI at the
+three corners, unless the command names another configuration or a
+``signoff sim`` run. Bench names are given in the last column. "Extracted"
+means the whole circuit with the drawn core extracted (Magic's netlist with
+each device's fingers merged) and the other blocks as schematics. "Extracted
+loads" is the loop's schematic copy carrying the core's extracted wiring.
+The worst value is the one nearest its limit, with its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 18 12 10
+
+   * - Figure
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Source
+     - Bench
+   * - 8 uA to 1 uA ratio error, 250 cycles, counts plus residue
+     - 0.5% at tt, 1% at every corner
+     - 0.054%
+     - 0.057% (ss)
+     - extracted
+     - ``ratio``
+   * - Supply current in conversion at 8 uA
+     - 500 uA at tt
+     - 309 uA
+     - 463 uA (ff, no limit)
+     - extracted
+     - ``ratio``
+   * - Offset at 85 C: intercept of the 100 nA and 1 uA readings, 200 cycles each, 6 mismatch samples
+     - 5 nA (stretch 1 nA)
+     - 
+     - -0.025 to -0.015 nA
+     - extracted, mismatch
+     - ``offset``
+   * - Integrator loop gain at DC, packet connected and not, OUT at 0.6, 1.0 and 1.4 V
+     - 60 dB
+     - 79.3 dB
+     - 72.1 dB (ss, OUT at 1.4 V)
+     - extracted loads
+     - ``loop``
+   * - Phase margin, packet connected and not
+     - 55 deg
+     - 78.4 deg
+     - 71.6 deg (ff)
+     - extracted loads
+     - ``loop``
+   * - Bias start-up error 20 us after a 10 us supply ramp
+     - 2%
+     - 0.0015%
+     - 0.0023% (ss)
+     - schematic
+     - ``startup``
+   * - INL in % of 10 uA, 10 nA to 10 uA, 65,536-cycle windows, endpoint fit
+     - 0.1% (stretch 0.03%)
+     - 0.020%
+     - 0.022% (ss)
+     - model
+     - ``linearity``
+   * - Model against transistors on the 8:1 ratio
+     - 0.5%
+     - 0.0026%
+     - 0.0032% (ff)
+     - model and extracted
+     - ``ratio``
+   * - Model's ratio error less the transistors' (project row)
+     - 0.01 points
+     - 0.0026
+     - 0.0032 (ff)
+     - model and extracted
+     - ``ratio``
+   * - Controller bench, failed checks
+     - 0
+     - 0
+     - 
+     - Icarus
+     - ``logic``
+   * - Controller outputs unknown after reset
+     - 0
+     - 0
+     - 
+     - Icarus
+     - ``logic``
+   * - Controller setup slack, 5% derate, slow and fast
+     - 0 ns
+     - 
+     - 2.12 ns (slow), 2.82 ns (fast)
+     - routed
+     - ``flow``
+   * - Controller hold slack, 5% derate, slow and fast
+     - 0 ns
+     - 
+     - 0.140 ns (slow), 0.107 ns (fast)
+     - routed
+     - ``flow``
+   * - Detailed-route violations
+     - 0
+     - 0
+     - 
+     - routed
+     - ``flow``
+   * - Bias error 20 us after a supply dip to 0, 0.4 or 0.8 V (project row)
+     - 2%
+     - 0.0002%
+     - 0.0002% (ss)
+     - schematic
+     - ``rearm``
+   * - CLK fall to D through the routed decision path (project row)
+     - 3 ns
+     - 0.97 ns
+     - 1.57 ns (ss)
+     - schematic and routed path
+     - ``fire_timing``
+   * - D settled before FIREB or DUMP moves (project row)
+     - 1 ns
+     - 4.18 ns
+     - 3.47 ns (ff)
+     - schematic and routed path
+     - ``fire_timing``
+   * - Decisions against OUT beyond 2 mV in the ratio runs (project row)
+     - 0
+     - 0
+     - 0
+     - extracted
+     - ``ratio``
+   * - Packet growth, OUT step at 10 uA against 10 nA (project row)
+     - 0.1%
+     - 0.075%
+     - 0.080% (ss)
+     - extracted, Magic's netlist
+     - ``core`` (lakelight_core.toml)
+   * - Committed routed path equal to the flow's (project row)
+     - 0
+     - 0
+     - 
+     - routed
+     - ``flow``
+   * - Cint x wt, packet connected
+     - 10 mS (plan)
+     - 18.0 mS
+     - 13.5 mS (ss)
+     - extracted loads
+     - ``loop``
+   * - S_ref settling at the end of P1
+     - 0.01% (plan)
+     - 0.0009%
+     - 0.0041% (ss)
+     - extracted, Magic's netlist
+     - ``core``
+   * - Packet kick at SUM at 10 uA
+     - 56 mV (plan, missed)
+     - 91 mV
+     - 102 mV (ff)
+     - extracted, Magic's netlist
+     - ``core``
+   * - SUM when S_fire opens, 8 uA and 1 uA
+     - none
+     - -0.46 and -0.070 mV
+     - -0.52 and -0.079 mV (ss)
+     - extracted
+     - ``ratio``
+   * - Noise in a 65,536-cycle window at 10 uA
+     - none
+     - 0.046 counts rms
+     - 0.053 counts rms (ff)
+     - estimate from .noise
+     - ``signoff sim ... noise``
+   * - Core DRC (KLayout and Magic) and LVS
+     - no error, match
+     - pass
+     - 
+     - layout
+     - ``signoff run`` on lakelight_core.toml
+   * - Core area
+     - none
+     - 37,416 um2
+     - 
+     - layout
+     - ``signoff run`` on lakelight_core.toml
+
+Curves
+------
+
+.. figure:: ../plots/inl_model.png
+
+   INL of the model over the range at the three corners, 65,536-cycle
+   windows, endpoint fit of the count (model, ``signoff sim
+   signoff/lakelight.toml linearity --corner tt,ss,ff``). The bow is the
+   packet's growth with input current: SUM lags the integrator's ramp by
+   (I_pd/Cint)/wt when S_fire opens, and plate A's 22 fF of coupling to OUT
+   carries OUT's ramp into the packet.
+
+.. figure:: ../plots/conversion_tt.png
+
+   OUT and D over 30 cycles at 1 uA and 8 uA at tt (extracted core, ``make
+   demo``).
+
+.. figure:: ../plots/loop_tt.png
+
+   Loop gain of the integrator at tt with the packet connected and not
+   (extracted loads on a schematic copy, ``signoff sim signoff/lakelight.toml
+   loop --corner tt``).
+
+.. figure:: ../plots/startup_tt.png
+
+   Bias current after a 10 us supply ramp at tt (schematic, ``signoff sim
+   signoff/lakelight.toml startup --corner tt``).
+
+``make plots`` runs these benches and writes the PNGs.
+
+Conversion
+----------
+
+OUT rises by I_pd T/Cint in each cycle (50 mV at 10 uA), and a packet lowers
+it by Cref VREF/Cint (64.3 mV with the extracted capacitors). The comparator
+fires a packet whenever OUT is above VREF at the rising edge, so OUT stays
+within about 70 mV of VREF over the whole range and the OTA's output stage
+works at one point. The count of a window is I_pd T 65,536 / Q_pkt, about
+4,870 counts per uA at tt (48,728 at 10 uA in the model). Note that the extracted Cref and Cint are both
+about 4% above the kit's device values, which moves the count's gain and not
+its linearity (doc/failures.rst).
+
+The transistor benches read a window as the packet count plus the residue
+(OUT_end - OUT_start) divided by the OUT step of one packet, both measured in
+the same waveform (lakelight/measure.py). That reading resolves the 250-cycle
+ratio runs to about 0.001 counts, where the count alone would be quantised to
+one.
+
+Real-number model
+-----------------
+
+model/lakelight_model.sv updates the converter once a cycle, at the
+comparator's edge. SUM is on the OTA's inverting input, so when S_fire opens
+
+.. code-block:: text
+
+   V_SUM[n] = V_os - (OUT[n] - VREF)/A0 - (I_pd/Cint)/wt
+   Q_pkt[n] = Q0 (VREF - V_SUM[n])/VREF + C_ao I_pd T_ramp/Cint
+   OUT[n+1] = OUT[n] + (I_pd T + I_leak T - D[n] Q_pkt[n])/Cint
+   D[n+1]   = (OUT[n+1] > VREF + V_os,cmp), taken by the controller's flop
+
+OUT moves at most the OTA's slew rate times the settling time of P2, and it
+stops at the OTA's output swing. The charge that Cint then cannot take stays
+on SUM, which follows it down until its junctions clamp it, and the charge
+beyond the clamp is lost, as in the circuit. The second term of Q_pkt is the
+charge that plate A's coupling C_ao to OUT picks up while OUT ramps between
+the opening of S_ref and that of S_fire (T_ramp, about 100 ns).
+
+Each bench that uses the model takes its parameters from block runs at its
+own corner and sample (lakelight/model.py): Q0 and Cint from a transient of
+the core with four packets and a 2 uA ramp, A0 and wt from the loop deck's
+open copy with the packet connected, V_os from the loop deck's operating
+point, the comparator's offset from a 0.25 mV staircase, I_leak from an
+operating point with SUM held at VSS, the slew rate from a follower step, the
+output swing from an open-loop sweep, the clamp from the core with 100 uA in,
+and C_ao from the extracted netlist.
+
+.. list-table:: Model parameters from the block runs of the ratio bench (extracted core, ``signoff run``)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - Q0, packet into a held virtual ground
+     - 2.688 pC
+     - 2.994 pC
+     - 2.398 pC
+   * - Cint, from the ramp
+     - 41.83 pF
+     - 46.77 pF
+     - 37.16 pF
+   * - A0
+     - 79.3 dB
+     - 80.5 dB
+     - 78.0 dB
+   * - wt
+     - 450 rad/us
+     - 338 rad/us
+     - 632 rad/us
+   * - V_os of the OTA
+     - -0.015 mV
+     - -0.011 mV
+     - -0.017 mV
+   * - V_os of the comparator
+     - -0.12 mV
+     - -0.12 mV
+     - +0.13 mV
+   * - I_leak into SUM
+     - under 1 fA
+     - under 1 fA
+     - under 1 fA
+   * - Slew rate of OUT
+     - 37.4 V/us
+     - 24.3 V/us
+     - 56.9 V/us
+   * - OUT swing
+     - 0.018 to 1.800 V
+     - 0.008 to 1.620 V
+     - 0.034 to 1.979 V
+   * - SUM clamp at 100 uA
+     - -0.786 V
+     - -0.836 V
+     - -0.716 V
+   * - C_ao, plate A to OUT
+     - 21.9 fF
+     - 21.9 fF
+     - 21.9 fF
+   * - T_ramp, S_ref open to S_fire open
+     - 99.9 ns
+     - 99.8 ns
+     - 100.0 ns
+   * - P2 settling time, FIRE high
+     - 88.6 ns
+     - 87.2 ns
+     - 89.7 ns
+
+The model is held to the transistors on the 8 uA to 1 uA ratio (row
+model_agreement, 0.5%) and on the ratio's error (project row model_error,
+0.01 percentage points), because the ratio alone cannot see a model that
+lacks the tracking term. The planted fault tests/faults/model_without_tracking.patch
+drops the term and must fail model_error.
+
+.. list-table:: The model beside the transistors, 8 uA and 1 uA over 250 cycles (``signoff run``, ratio bench)
+   :header-rows: 1
+
+   * - 
+     - tt
+     - ss
+     - ff
+   * - Transistors: ratio error (signed)
+     - -0.0536%
+     - -0.0565%
+     - -0.0503%
+   * - Model: ratio error (signed)
+     - -0.0510%
+     - -0.0554%
+     - -0.0471%
+   * - model_diff_pct
+     - 0.0026%
+     - 0.0011%
+     - 0.0032%
+   * - model_error_diff_points
+     - 0.0026
+     - 0.0011
+     - 0.0032
+   * - SUM when S_fire opens at 8 uA, transistors
+     - -0.458 mV
+     - -0.524 mV
+     - -0.382 mV
+   * - (I_pd/Cint)/wt at 8 uA, model
+     - -0.425 mV
+     - -0.507 mV
+     - -0.340 mV
+
+Overload
+--------
+
+Beyond full scale the count saturates and overrange is raised. A short
+overload is harder: at 100 uA OUT reaches its rail within about 1.5 cycles,
+SUM is pulled into its junctions from about the third cycle, and charge enters
+uncounted. The run of fire cycles that the burst leaves is about its length
+plus 18 cycles of recovery, so the controller raises overrange after more than
+16 cycles in a row, counted across windows. Inside the range a run is at most
+about 10 cycles (density 0.896 at 10 uA at ff).
+
+.. list-table:: 100 uA bursts on 1 uA at tt, from cycle 50 of a 250-cycle window (``signoff sim design/crossings.toml burst --corner tt``, outside CI)
+   :header-rows: 1
+
+   * - Burst
+     - Packets for the input charge
+     - Packets, whole circuit (extracted core)
+     - Packets, model
+     - Longest run, whole circuit
+     - Longest run, model
+   * - 8 cycles
+     - 77.5
+     - 46
+     - 46
+     - 30
+     - 31
+   * - 12 cycles
+     - 107.0
+     - 49
+     - 50
+     - 34
+     - 35
+
+Both bursts lose about half their charge and leave a run of more than 16
+cycles, so the controller flags the window. The controller's bench repeats
+both bursts on the model in every CI run.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise below is an estimate from ``.noise`` (benches/noise.sp)
+and is not in any transient figure. The integrated noise at SUM of the closed
+integrator with the packet connected, from 1 kHz to 1 GHz, is sampled onto
+Cref when S_fire opens, and kT/C of Cref is added for each of the two switch
+openings. Each packet then carries a random error, and a 65,536-cycle window
+at 10 uA (about 52,400 packets) sums them.
+
+.. list-table:: Noise estimate (``signoff sim signoff/lakelight.toml noise --corner tt,ss,ff``, extracted core with the bias as schematic)
+   :header-rows: 1
+
+   * - Corner
+     - SUM, rms, 1 kHz to 1 GHz
+     - kT/C of Cref
+     - Per packet
+     - Window of 65,536 cycles at 10 uA
+   * - tt
+     - 192 uV
+     - 40.7 uV
+     - 200 ppm
+     - 0.046 counts rms
+   * - ss
+     - 158 uV
+     - 35.9 uV
+     - 166 ppm
+     - 0.038 counts rms
+   * - ff
+     - 221 uV
+     - 44.5 uV
+     - 230 ppm
+     - 0.053 counts rms
+
+The estimate is far below the count's quantisation of one count, which is
+0.0019% of 10 uA.
+
+Controller
+----------
+
+The decision flop takes DEC at the falling clock edge and drives fire through
+its own kit buffer (fire_buffer), while the counter takes the decision through
+another (count_buffer), so the load on the fire path does not depend on the
+counter's placement. rst_n clears a two-flop synchroniser on the falling edge
+asynchronously, and its output releases every register. The 16-bit counter
+counts fire cycles over windows of exactly 65,536 cycles. At each window end
+it loads count and overrange and strobes valid, except after the first window
+after reset, which still repays the charge drawn while the loop was held.
+
+.. list-table:: Controller verification (``signoff run``, benches ``logic`` and ``flow``)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Self-checking Icarus bench with the model: windows at 10 nA, 100 nA, 1 uA, 5 uA and 10 uA, saturation at 13 uA, the half-window overload, 100 uA bursts of 8 and 12 cycles, runs of 16 and 17 cycles inside a window and across its end, the first window after reset, and resets released just before and after both clock edges
+     - 221 checks, 0 failures
+   * - Reset test: outputs that are X or Z at 110 checkpoints after rst_n falls and after it rises
+     - 0 unknown
+   * - Setup slack with 5% derate, ss_n40C_1v60 / ff_n40C_1v95
+     - 2.120 ns / 2.821 ns (the fire bound is the worst path)
+   * - Hold slack with 5% derate, slow / fast
+     - 0.140 ns / 0.107 ns (removal at the counter registers)
+   * - Recovery slack, slow / fast
+     - 81.27 ns / 80.52 ns
+   * - Detailed-route violations
+     - 0
+   * - Die
+     - 82 um x 82 um, 60 flip-flops
+
+The controller goes through the PDK's stock OpenROAD flow for sky130hd
+(flow/run.sh, flow/config.mk), repaired at ss_n40C_1v60 and ff_n40C_1v95 in
+one session, and is then timed again at each corner on its own with a 5%
+derate and parasitics extracted with the kit's maximum (slow) and minimum
+(fast) rules. The clock tree is limited to clkbuf_2 and clkbuf_4, because the
+clock branch of the decision flop is simulated in the whole-circuit benches.
+
+The SDC (flow/lakelight_controller.sdc) sets a 200 ns clock with a 1 ns
+transition, a load of 25 fF on fire (the D pin of the phase generator, 11.1
+fF at tt from an ngspice charge measurement, plus 14 fF of route), and a bound
+on clk fall to fire at each library corner. The bound comes from the rows
+fire_margin and fire_delay, converted to the timer's scale by timing the
+stand-in path of benches/decision_path_standin.spice in ngspice and in OpenSTA:
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - ss_n40C_1v60
+     - ff_n40C_1v95
+   * - t_fire_ns in ngspice through the routed path
+     - 1.574 ns
+     - 0.712 ns
+   * - p2_margin_ns in ngspice
+     - 6.043 ns
+     - 3.471 ns
+   * - fire path in OpenSTA before the derate
+     - 2.486 ns
+     - 0.894 ns
+   * - ratio, OpenSTA to ngspice
+     - 1.579
+     - 1.256
+   * - allowed by fire_margin, in OpenSTA
+     - 10.45 ns
+     - 4.00 ns
+   * - allowed by fire_delay (3 ns), in OpenSTA
+     - 4.74 ns
+     - 3.77 ns
+   * - bound in the SDC
+     - 4.73 ns
+     - 3.76 ns
+
+The tighter row, fire_delay, sets the bound at both corners.
+
+The routed decision path (the clock buffers of the decision flop's branch,
+the DEC input buffer, the flop, fire_buffer and count_buffer, with their
+extracted wiring) is written by flow/decision_path.py into
+benches/decision_path.spice, which every whole-circuit bench includes. The
+flow bench writes it again from its own run, and the project row
+routed_path_current fails if the committed file differs. The reset
+synchroniser is left out of that path, and the benches drive the flop's reset
+buffer from RST_N.
+
+Layout
+------
+
+.. figure:: ../plots/lakelight_core_layout.png
+
+   The drawn core (layout/lakelight_core.py), 162.5 um x 230.25 um.
+
+The core holds the OTA, the DAC switches and a 6 x 6 array of 1.25 pF MIM
+units: 32 form Cint, two on the centre diagonal form Cref, and two dummies sit
+on the other diagonal. The OTA's input pair is a common-centroid cross-quad
+with dummies. SUM runs to the array as one met3 column shielded by VSS, and no
+switching line runs beside it. The core has no DRC error in the kit's KLayout
+deck or in Magic, and matches its schematic in Netgen (``signoff run
+signoff/lakelight_core.toml``).
+
+Limitations
+-----------
+
+* The packet kick at SUM is 76 to 102 mV over the corners (extracted core),
+  against the plan's 56 mV. The packet's charge depends only on where plate A
+  starts and ends, SUM stays clear of its junctions, and it settles within
+  microvolts by the end of P2, so the kick does not reach the count
+  (signoff/pending, doc/failures.rst).
+* Under mismatch the comparator's offset reaches -45 to +16 mV. It moves OUT's
+  operating point and not the reading (doc/failures.rst).
+* The model's SUM has no clamp above VSS. It is reached only when fire is
+  forced high with no light.
