@@ -342,15 +342,17 @@ it by Cref VREF/Cint (64.3 mV with the extracted capacitors). The comparator
 fires a packet whenever OUT is above VREF at the rising edge, so OUT stays
 within about 70 mV of VREF over the whole range and the OTA's output stage
 works at one point. The count of a window is I_pd T 65,536 / Q_pkt, about
-4,870 counts per uA at tt (48,728 at 10 uA in the model). Note that the extracted Cref and Cint are both
-about 4% above the kit's device values, which moves the count's gain and not
-its linearity (doc/failures.rst).
+4,870 counts per uA at tt (48,728 at 10 uA in the model). Note that the
+extracted Cref and Cint are both about 4% above the kit's device values,
+because Magic counts the coupling of met4 over met3 once more over each MIM
+(doc/failures.rst). That moves the count's gain in simulation, not its
+linearity.
 
 The transistor benches read a window as the packet count plus the residue
 (OUT_end - OUT_start) divided by the OUT step of one packet, both measured in
-the same waveform (lakelight/measure.py). That reading resolves the 250-cycle
-ratio runs to about 0.001 counts, where the count alone would be quantised to
-one.
+the same waveform (lakelight/measure.py). That reading resolves a fraction
+of a packet in the 250-cycle ratio runs, where the count alone would be
+quantised to one.
 
 Real-number model
 -----------------
@@ -485,8 +487,8 @@ Overload
 Beyond full scale the count saturates and overrange is raised. A short
 overload is harder: at 100 uA OUT reaches its rail within about 1.5 cycles,
 SUM is pulled into its junctions from about the third cycle, and charge enters
-uncounted. The run of fire cycles that the burst leaves is about its length
-plus 18 cycles of recovery, so the controller raises overrange after more than
+uncounted. The run of fire cycles that the burst leaves is its length plus
+about 22 cycles of recovery at tt, so the controller raises overrange after more than
 16 cycles in a row, counted across windows. Inside the range a run is at most
 about 10 cycles (density 0.896 at 10 uA at ff).
 
@@ -541,7 +543,7 @@ at 10 uA (about 52,400 packets) sums them.
      - 200 ppm
      - 0.046 counts rms
    * - ss
-     - 158 uV
+     - 159 uV
      - 35.9 uV
      - 166 ppm
      - 0.038 counts rms
@@ -552,7 +554,7 @@ at 10 uA (about 52,400 packets) sums them.
      - 0.053 counts rms
 
 The estimate is far below the count's quantisation of one count, which is
-0.0019% of 10 uA.
+0.002% of 10 uA.
 
 Controller
 ----------
@@ -588,7 +590,7 @@ after reset, which still repays the charge drawn while the loop was held.
 
 The controller goes through the PDK's stock OpenROAD flow for sky130hd
 (flow/run.sh, flow/config.mk), repaired at ss_n40C_1v60 and ff_n40C_1v95 in
-one session, and is then timed again at each corner on its own with a 5%
+one run, and is then timed again at each corner on its own with a 5%
 derate and parasitics extracted with the kit's maximum (slow) and minimum
 (fast) rules. The clock tree is limited to clkbuf_2 and clkbuf_4, because the
 clock branch of the decision flop is simulated in the whole-circuit benches.
@@ -597,8 +599,9 @@ The SDC (flow/lakelight_controller.sdc) sets a 200 ns clock with a 1 ns
 transition, a load of 25 fF on fire (the D pin of the phase generator, 11.1
 fF at tt from an ngspice charge measurement, plus 14 fF of route), and a bound
 on clk fall to fire at each library corner. The bound comes from the rows
-fire_margin and fire_delay, converted to the timer's scale by timing the
-stand-in path of benches/decision_path_standin.spice in ngspice and in OpenSTA:
+fire_margin and fire_delay, converted to the timer's scale by the ratio of the
+routed path's delay in OpenSTA (the ``flow`` bench) to its delay in ngspice
+(the ``fire_timing`` bench):
 
 .. list-table::
    :header-rows: 1

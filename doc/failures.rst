@@ -330,5 +330,14 @@ CI took 42 minutes with the model and the controller in
    cut a 60-cycle run from 98 s to 61 s with the same number of time points.
    The 8:1 ratio error at tt went from 0.05335% to 0.05356%, in a run that
    also had the routed path's wiring from a later flow run. The converter's
-   configuration simulates the merged netlist.
+   configuration simulates the merged netlist, and CI then passed in 21.2
+   minutes.
+
+The planted short-channel fault stopped the run instead of failing a row
+   With the core's merged netlist named by the ``extracted`` key, signoff
+   checks it against the schematic in every run, so a patch to the OTA's
+   schematic alone made every loop run refuse the netlist, which is a crash
+   and no catch. The fault now shortens XM6 in the schematic and in the
+   layout script alike and rebuilds the extraction (``make extract``), and
+   the loop gain at ff falls to 58.0 dB.
 

@@ -29,7 +29,7 @@ set_load 0.025 [get_ports fire]
 set_output_delay -clock clk -clock_fall 0 [get_ports fire]
 
 # clock fall to fire, from fire_delay at ss and ff scaled by the routed path's
-# OpenSTA to ngspice ratio (flow/README.md); a session with both corners loaded
+# OpenSTA to ngspice ratio (flow/README.md); a run with both corners loaded
 # gets the tighter bound at both
 set fire_bounds {slow 4.73 fast 3.76}
 if {[info exists ::lakelight_corner]} {

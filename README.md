@@ -46,7 +46,7 @@ after the OpenROAD flow.
 | Integrator loop gain at DC | 60 dB | 79.3 dB | 72.1 dB (ss, OUT at 1.4 V) | extracted loads | loop |
 | Phase margin, packet on and off | 55 deg | 78.4 deg | 71.6 deg (ff) | extracted loads | loop |
 | Bias start-up error at 30 us | 2% | 0.0015% | 0.0023% (ss) | schematic | startup |
-| INL, 10 nA to 10 uA, of 10 uA | 0.1% (stretch 0.03%) | 0.020% | 0.022% (ss) | model | linearity |
+| INL in % of 10 uA, 10 nA to 10 uA | 0.1% (stretch 0.03%) | 0.020% | 0.022% (ss) | model | linearity |
 | Model against transistors on the ratio | 0.5% | 0.0026% | 0.0032% (ff) | model, extracted | ratio |
 | Model's ratio error less the transistors' | 0.01 points (project) | 0.0026 | 0.0032 (ff) | model, extracted | ratio |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  | Icarus | logic |
@@ -68,6 +68,10 @@ ramp, (I_pd/Cint)/wt, and the charge that plate A's 22 fF of coupling to OUT
 picks up while OUT ramps, which the extraction found. In a 100 uA burst of 8
 or 12 cycles on 1 uA, the whole circuit counted 46 and 49 packets and the
 model 46 and 50 (doc/crossings.rst).
+
+The last CI run (`.ci/run` in a fresh clone with an empty HOME) passed in 21.2
+minutes on 8 cores, of which the rows took 14.0 minutes and the planted
+faults 5.8.
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 The controller (rtl/lakelight_controller.sv) is taken from RTL to a routed
 layout by the stock OpenROAD-flow-scripts flow on sky130hd. The flow repairs
-timing at two corners in one session, slow (ss_n40C_1v60) and fast
+timing at two corners in one run, slow (ss_n40C_1v60) and fast
 (ff_n40C_1v95), and the routed result is then timed again at each corner on
 its own, with the kit's extraction rules and a 5% derate.
 
@@ -107,7 +107,7 @@ bench's 1 ns ramp, and the bench's corners (1.62 V at -40 C, 1.98 V at 85 C)
 differ from the libraries'. The ratio takes up both. The bound is a
 set_max_delay from the falling edge of clk to fire that counts the clock
 tree's latency. The SDC picks it by the Tcl variable lakelight_corner (slow or
-fast), which sta.tcl sets. The flow's session loads both corners and gets the
+fast), which sta.tcl sets. The flow's own run loads both corners and gets the
 tighter bound at both.
 
 ## Results
