@@ -69,9 +69,9 @@ picks up while OUT ramps, which the extraction found. In a 100 uA burst of 8
 or 12 cycles on 1 uA, the whole circuit counted 46 and 49 packets and the
 model 46 and 50 (doc/crossings.rst).
 
-The last CI run (`.ci/run` in a fresh clone with an empty HOME) passed in 21.2
-minutes on 8 cores, of which the rows took 14.0 minutes and the planted
-faults 5.8.
+The last two CI runs (`.ci/run` in a fresh clone with an empty HOME, on 8
+cores) passed in 21.2 and 23.7 minutes. In the second, the rows took 15.8
+minutes and the planted faults 6.5.
 
 ## Use
 
