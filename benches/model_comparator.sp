@@ -10,7 +10,7 @@ creference vref 0 100n
 vclock clock_source 0 pulse(0 {vdd} 99.5n 1n 1n 99n 200n)
 rclock clock_source clk 50
 
-* OUT steps 0.25 mV a cycle from 6 mV below VREF, 1 ns after each falling edge
+* OUT steps 0.25 mV a cycle from 4 mV below VREF, 1 ns after each falling edge
 vout out_source 0 pwl(0 0.994 {ramp})
 rout out_source out 1k
 cout out 0 3.5p

@@ -180,9 +180,7 @@ def ratio(decision_path="decision_path"):
     print(f"cpu_minutes_per_run = {(cpu[runs['high'][0]] + cpu[runs['low'][0]]) / 2 / 60:.4g}")
 
     # the model at the same currents over the same window
-    logs = {name: deck.with_suffix(".log") for name, deck in blocks.items()}
-    logs["loads"] = loads
-    values = model.parameters(folder, logs)
+    values = model.finished_parameters(folder, blocks, loads)
     model.print_parameters(values)
     program = model.compile_model(folder, values)
     model_high = model.model_reading(model.run_model(program, currents["high"], cycles), cycles)
@@ -243,9 +241,7 @@ def burst():
     blocks, loads = model.block_decks(folder)
     simulate([*runs.values(), *((deck, None) for deck in blocks.values())])
 
-    logs = {name: deck.with_suffix(".log") for name, deck in blocks.items()}
-    logs["loads"] = loads
-    values = model.parameters(folder, logs)
+    values = model.finished_parameters(folder, blocks, loads)
     program = model.compile_model(folder, values)
     for length, (_, output) in runs.items():
         wave = measure.read_wrdata(output, SIGNALS)

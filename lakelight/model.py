@@ -43,7 +43,6 @@ def deck_with_includes(template, folder, extra=()):
 
 
 def comparator_deck(folder):
-    points = ["0 0.994"]
     level = VREF + COMPARATOR_START
     points = [f"0 {level:.6f}"]
     for cycle in range(COMPARATOR_CYCLES):
@@ -167,13 +166,18 @@ def parameters(folder, logs):
     }
 
 
+def finished_parameters(folder, decks, loads):
+    """The model's parameters once the block decks have run."""
+    logs = {name: deck.with_suffix(".log") for name, deck in decks.items()}
+    logs["loads"] = loads
+    return parameters(folder, logs)
+
+
 def block_parameters(folder):
     """Run every block deck at once and return the model's parameters."""
     decks, loads = block_decks(folder)
     benches.simulate([(deck, None) for deck in decks.values()])
-    logs = {name: deck.with_suffix(".log") for name, deck in decks.items()}
-    logs["loads"] = loads
-    return parameters(folder, logs)
+    return finished_parameters(folder, decks, loads)
 
 
 def compile_model(folder, values):
