@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from lakelight import benches, measure
+from lakelight import benches, decks, measure
 
 RUNS = Path("build/signoff")
 RATIO = Path("build/demo/spec/ratio/tt")
@@ -27,9 +27,9 @@ def conversion(target):
     for column, (name, label) in enumerate((("low", "1 uA"), ("high", "8 uA"))):
         wave = measure.read_wrdata(RATIO / f"{name}.data", benches.SIGNALS)
         edges = measure.rising_edges(wave.time, wave.signals["clk"], 0.9)
-        start = edges[benches.RESET_CYCLES + benches.WARMUP_CYCLES]
-        inside = (wave.time >= start) & (wave.time <= start + SHOWN_CYCLES * benches.PERIOD)
-        cycles = (wave.time[inside] - start) / benches.PERIOD
+        start = edges[decks.RESET_CYCLES + decks.WARMUP_CYCLES]
+        inside = (wave.time >= start) & (wave.time <= start + SHOWN_CYCLES * decks.PERIOD)
+        cycles = (wave.time[inside] - start) / decks.PERIOD
         axes[0, column].plot(cycles, wave.signals["out"][inside], linewidth=0.8)
         axes[0, column].axhline(1.0, color="grey", linewidth=0.5, linestyle="--")
         axes[0, column].set_title(f"I_pd = {label}")

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import benches, measure
+from . import benches, decks, measure
 
 OUT = Path("build/demo")
 VDD = 1.8
@@ -31,8 +31,8 @@ def main():
     try:
         for name, current in (("high", "8 uA"), ("low", "1 uA")):
             wave = measure.read_wrdata(folder / f"{name}.data", benches.SIGNALS)
-            readings[current] = measure.reading(wave, benches.RESET_CYCLES + benches.WARMUP_CYCLES, CYCLES, VDD)
-            wrong = measure.wrong_decisions(wave, benches.RESET_CYCLES + benches.WARMUP_CYCLES, CYCLES, VDD)
+            readings[current] = measure.reading(wave, decks.RESET_CYCLES + decks.WARMUP_CYCLES, CYCLES, VDD)
+            wrong = measure.wrong_decisions(wave, decks.RESET_CYCLES + decks.WARMUP_CYCLES, CYCLES, VDD)
             if wrong:
                 sys.exit(f"the circuit does not convert: {wrong} decisions at {current} contradict OUT")
     except measure.MeasureError as error:

@@ -7,18 +7,17 @@ model takes the extracted core wherever the bench does.
 
 import math
 import subprocess
-from pathlib import Path
 
 import numpy as np
 
-from . import benches, measure
+from . import decks, measure
 
-ROOT = benches.ROOT
+ROOT = decks.ROOT
 SOURCES = [ROOT / "model/lakelight_model.sv", ROOT / "model/lakelight_model_run.sv"]
-PERIOD = benches.PERIOD
+PERIOD = decks.PERIOD
 VREF = 1.0
 PHOTODIODE = 1e-12
-WARMUP_CYCLES = benches.RESET_CYCLES + benches.WARMUP_CYCLES
+WARMUP_CYCLES = decks.RESET_CYCLES + decks.WARMUP_CYCLES
 
 # packet deck: packets in cycles 4 to 7, the 2 uA ramp in cycles 10 to 15, 100 uA from cycle 16
 PACKET_CYCLES = range(4, 8)
@@ -34,9 +33,9 @@ COMPARATOR_CYCLES = 33
 
 def deck_with_includes(template, folder, extra=()):
     """A block deck from benches/, with the corner's supply and the bench's header and netlist included first."""
-    text = benches.corner_supply((ROOT / "benches" / template).read_text())
+    text = decks.corner_supply((ROOT / "benches" / template).read_text())
     title, body = text.split("\n", 1)
-    includes = [benches.environment("SIGNOFF_HEADER"), benches.environment("SIGNOFF_NETLIST"), *extra]
+    includes = [decks.environment("SIGNOFF_HEADER"), decks.environment("SIGNOFF_NETLIST"), *extra]
     path = folder / template
     path.write_text(title + "\n" + "".join(f'.include "{include}"\n' for include in includes) + body)
     return path
@@ -46,27 +45,27 @@ def comparator_deck(folder):
     level = VREF + COMPARATOR_START
     points = [f"0 {level:.6f}"]
     for cycle in range(COMPARATOR_CYCLES):
-        change = benches.FIRST_RISE + PERIOD / 2 + cycle * PERIOD + 1e-9
+        change = decks.FIRST_RISE + PERIOD / 2 + cycle * PERIOD + 1e-9
         points.append(f"{change - 0.5e-9:.4e} {level:.6f}")
         level += COMPARATOR_STEP
         points.append(f"{change + 0.5e-9:.4e} {level:.6f}")
     path = deck_with_includes("model_comparator.sp", folder)
-    stop = benches.FIRST_RISE + (COMPARATOR_CYCLES + 1) * PERIOD + 60e-9
+    stop = decks.FIRST_RISE + (COMPARATOR_CYCLES + 1) * PERIOD + 60e-9
     path.write_text(path.read_text().replace("{ramp}", " ".join(points)).replace("{stop}", f"{stop:.4e}"))
     return path
 
 
 def block_decks(folder):
     """Every block deck of the model, written into folder, by name."""
-    loop, loads, extracted = benches.loop_deck(folder)
-    decks = {
+    loop, loads, extracted = decks.loop_deck(folder)
+    written = {
         "loop": loop,
         "packet": deck_with_includes("model_packet.sp", folder),
         "ota": deck_with_includes("model_ota.sp", folder, [ROOT / "spice/lakelight_ota.spice"]),
         "leakage": deck_with_includes("model_leakage.sp", folder),
         "comparator": comparator_deck(folder),
     }
-    return decks, loads
+    return written, loads
 
 
 def first(printed, name, log):
@@ -140,10 +139,10 @@ def comparator_offset(folder, vdd):
 
 def parameters(folder, logs):
     """The model's parameters from the finished block runs, by the names of the model's Verilog parameters."""
-    vdd = float(benches.environment("SIGNOFF_VDD"))
-    loop = benches.figures(logs["loop"])
-    ota = benches.figures(logs["ota"])
-    leakage = benches.figures(logs["leakage"])
+    vdd = float(decks.environment("SIGNOFF_VDD"))
+    loop = decks.figures(logs["loop"])
+    ota = decks.figures(logs["ota"])
+    leakage = decks.figures(logs["leakage"])
     packet = packet_parameters(folder, vdd)
     return {
         "PERIOD": PERIOD,
@@ -166,18 +165,18 @@ def parameters(folder, logs):
     }
 
 
-def finished_parameters(folder, decks, loads):
+def finished_parameters(folder, written, loads):
     """The model's parameters once the block decks have run."""
-    logs = {name: deck.with_suffix(".log") for name, deck in decks.items()}
+    logs = {name: deck.with_suffix(".log") for name, deck in written.items()}
     logs["loads"] = loads
     return parameters(folder, logs)
 
 
 def block_parameters(folder):
     """Run every block deck at once and return the model's parameters."""
-    decks, loads = block_decks(folder)
-    benches.simulate([(deck, None) for deck in decks.values()])
-    return finished_parameters(folder, decks, loads)
+    written, loads = block_decks(folder)
+    decks.simulate([(deck, None) for deck in written.values()])
+    return finished_parameters(folder, written, loads)
 
 
 def compile_model(folder, values):
@@ -198,7 +197,7 @@ def run_model(program, i_pd, cycles, warmup=WARMUP_CYCLES, burst=None):
         current, start, length = burst
         command += [f"+burst_current={current:.9e}", f"+burst_start={start}", f"+burst_cycles={length}"]
     result = subprocess.run(command, capture_output=True, text=True)
-    printed = dict(benches.figures_from_text(result.stdout))
+    printed = dict(decks.figures_from_text(result.stdout))
     needed = ("packets", "out_start", "out_end", "fire_step", "dump_step", "longest_run")
     if result.returncode or any(name not in printed for name in needed):
         raise measure.MeasureError(f"the model run at {i_pd:.3g} A failed:\n{result.stdout}{result.stderr}")

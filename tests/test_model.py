@@ -1,10 +1,10 @@
 import pytest
 
-from lakelight import benches, measure, model
+from lakelight import decks, measure, model
 
 def test_ngspice_figures_drop_the_location_of_an_extreme():
     text = "out_high            =  1.799616e+00 at=  -2.900000e-02\nslew_v_per_us = 37.4\nno figure here\n"
-    assert benches.figures_from_text(text) == [("out_high", pytest.approx(1.799616)), ("slew_v_per_us", 37.4)]
+    assert decks.figures_from_text(text) == [("out_high", pytest.approx(1.799616)), ("slew_v_per_us", 37.4)]
 
 
 def test_missing_block_figure():

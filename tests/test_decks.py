@@ -1,6 +1,6 @@
 import pytest
 
-from lakelight import benches, measure
+from lakelight import decks, measure
 
 EXTRACTED = """\
 * lakelight_core, extracted
@@ -21,19 +21,19 @@ C9 VBP IN 1e-12
 
 
 def test_spice_values():
-    assert benches.spice_value("1.5f") == pytest.approx(1.5e-15)
-    assert benches.spice_value("3.2fF") == pytest.approx(3.2e-15)
-    assert benches.spice_value("2e-15") == pytest.approx(2e-15)
-    assert benches.spice_value("4p") == pytest.approx(4e-12)
+    assert decks.spice_value("1.5f") == pytest.approx(1.5e-15)
+    assert decks.spice_value("3.2fF") == pytest.approx(3.2e-15)
+    assert decks.spice_value("2e-15") == pytest.approx(2e-15)
+    assert decks.spice_value("4p") == pytest.approx(4e-12)
 
 
 def test_garbled_value():
     with pytest.raises(measure.MeasureError, match="not a capacitance"):
-        benches.spice_value("1.5x")
+        decks.spice_value("1.5x")
 
 
 def test_core_parasitics():
-    loads = benches.core_parasitics(EXTRACTED)
+    loads = decks.core_parasitics(EXTRACTED)
     assert loads["sum"] == pytest.approx(3.0e-13)
     assert loads["sum_out"] == pytest.approx(1.5e-12)
     # plate A's coupling to OUT loads OUT, and is given again on its own
@@ -44,9 +44,9 @@ def test_core_parasitics():
 
 def test_schematic_core_has_no_parasitics():
     schematic = ".subckt lakelight_core VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP\nxota VDD VSS VSS IN OUT VBP lakelight_ota\n.ends\n"
-    assert benches.core_parasitics(schematic) is None
+    assert decks.core_parasitics(schematic) is None
 
 
 def test_netlist_without_the_core():
     with pytest.raises(measure.MeasureError, match="no subcircuit lakelight_core"):
-        benches.core_parasitics(".subckt other A B\nC1 A B 1f\n.ends\n")
+        decks.core_parasitics(".subckt other A B\nC1 A B 1f\n.ends\n")
