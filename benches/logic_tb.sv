@@ -79,6 +79,7 @@ module logic_tb;
     int          longest = 0;
     bit          long_run = 1'b0;
     bit          due = 1'b0;
+    bit          pending = 1'b0;
     int          due_window;
     int          due_count;
     bit          due_overrange;
@@ -98,6 +99,7 @@ module logic_tb;
         active = 1'b0;
         release_edges = -1;
         due = 1'b0;
+        pending = 1'b0;
         #0.001;
         check(fire === 1'b0 && count === '0 && valid === 1'b0 && overrange === 1'b0,
               $sformatf("outputs cleared at once by the asynchronous reset (fire %b, count %h, valid %b, overrange %b)",
@@ -217,8 +219,16 @@ module logic_tb;
                 run = 0;
             end
 
-            if (sample == WINDOW) begin
+            // a window that ends inside a run is judged once the run ends or passes the limit
+            if (pending && (fire !== 1'b1 || run > RUN_LIMIT)) begin
+                pending = 1'b0;
                 due = 1'b1;
+                due_overrange = run > RUN_LIMIT;
+            end
+
+            if (sample == WINDOW) begin
+                due = !(run > 0 && !long_run && fires != FULL);
+                pending = !due;
                 due_window = window_id;
                 due_count = fires;
                 due_overrange = long_run || fires == FULL;
@@ -311,7 +321,9 @@ module logic_tb;
         w++;
         steady(w, 5e-6, "5 uA");
         w++;
-        steady(w, 10e-6, "10 uA");
+        at_sample(w, 0);
+        i_pd = 10e-6;
+        plan(w, 10e-6, 1, 1'b0, "10 uA, its last run carried on into the 13 uA overload");
 
         // above full scale
         w++;
@@ -367,7 +379,7 @@ module logic_tb;
         at_sample(w, WINDOW - 8 - 3);
         forced_run(16);
         w++;
-        plan(w, -1.0, 0, 1'b0, "8 more cycles of the run of 16, ending in 9 cycles of a run of 17");
+        plan(w, -1.0, 1, 1'b0, "8 more cycles of the run of 16, ending in 9 cycles of a run of 17");
         at_sample(w, WINDOW - 9 - 3);
         forced_run(17);
         w++;
@@ -378,6 +390,16 @@ module logic_tb;
         forced_run(17);
         w++;
         plan(w, -1.0, 0, 1'b0, "1 uA after a run that ended with the window");
+
+        // an 8-cycle burst that ends 2 cycles before the window's end
+        w++;
+        plan(w, -1.0, 1, 1'b0, "1 uA with 8 cycles at 100 uA ending 2 cycles before the window's end");
+        at_sample(w, WINDOW - 10);
+        burst(8);
+        w++;
+        plan(w, -1.0, 1, 1'b0, "1 uA after the burst, whose run passed 16 in this window");
+        w++;
+        plan(w, 1e-6, 0, 1'b0, "1 uA after the boundary burst");
 
         // reset within a window, released 50 ps after a falling edge
         w++;

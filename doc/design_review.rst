@@ -52,7 +52,10 @@ First review
        so a start-up error of 0% would pass.
      - Serious
      - The start-up error is 100% when the final current is under half the
-       design current. The start-up branch current at 300 us is printed.
+       design current. The start-up branch current at 300 us was printed
+       while the bias was a schematic. The drawn bias is simulated from its
+       extraction, whose devices are renumbered, so the deck no longer
+       probes it.
      - ``startup``, and the planted fault ``no_startup``
    * - DR5
      - 15 uA for half a window and then 5 uA rails the integrator. The excess
@@ -379,3 +382,86 @@ run-length logic at 10 uA at ff gave no fault.
      - A known-answer test of the model with A0 = 2, where the right sign
        lowers the count.
      - ``tests/test_model.py::test_gain_term_sign``
+
+Review of the plan for the drawn macro and the second channel
+-------------------------------------------------------------
+
+Once the specification was built and signed off, the plan gained two
+sections, the drawn macro and the second photodiode channel. One reviewer with
+no part in them read the specification, the changed plan, the findings above
+and the built netlists, controller and model by hand. Each finding was checked
+against the plan and the netlists, and the plan carries each fix. XR1, XR2,
+XR4 and XR5 bear on the second channel, which is not built yet, so their runs
+stand in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - XR1
+     - The dual's first valid pair includes the reset window, which still
+       repays 4 to 10 counts (DR9). With 2^10-cycle windows at 1 uA a pair
+       is 164 counts, so count_a reads 2.4% high (24% at 100 nA). A window
+       change inside a pair adds 5,243 + 82 counts where 164 are expected,
+       with valid set, and a pair of 2^16 windows near full scale (about
+       118,000 counts) wraps a 16-bit count.
+     - Serious
+     - Pairing and swapping restart at the second window after reset and
+       after any change of window or swap_en. A new length takes effect at
+       a pair boundary, valid marks only complete pairs of equal windows,
+       count_a and count_b are 17 bits and diff 18 bits signed.
+     - Not built yet: the dual controller's logic bench (signoff/pending)
+   * - XR2
+     - With plain NMOS swap switches, swap off, A at 15 uA and B at 1 uA,
+       OUT_A rails and SUM_A falls to about -0.4 V. Both crossed switches
+       (gate on VSS) then conduct from channel B, about 1.7 uA leaves SUM_B,
+       and B reads about 2.7 uA for 1 uA with short runs and no overrange.
+       The crosstalk row at 10 uA cannot see it.
+     - Serious
+     - Each swap path is a T-switch whose middle node is held at VSS while
+       open, so an overloaded SUM draws from VSS.
+     - Not built yet: the row overload_crosstalk (signoff/pending)
+   * - XR3
+     - A run of D = 1 counted across windows flags the window in which it
+       passes 16, not the one that lost the charge. With swap on, 2^10
+       windows and PR1's 8-cycle burst ending 2 cycles before the swap, A's
+       pair reads 194 of 228 packets (-15%) with valid set and no flag, and
+       B's next pair takes the flag. The single controller flags one window
+       late in the same way.
+     - Serious
+     - A run still open at a window's end counts against the window where it
+       began. That window's count, valid and overrange wait until the run
+       ends or passes 16, at most 17 cycles after the boundary, and a run
+       that passes 16 flags every window it touched. The single controller
+       takes the rule now, and the dual controller takes it when it is
+       built.
+     - ``logic``: the 8-cycle 100 uA burst ending 2 cycles before a window's
+       end flags that window and the next (the controller without the rule
+       fails 21 checks of the bench). The dual's case is not built yet.
+   * - XR4
+     - The dual repeats the OTA, so at the measured 309 uA a channel it draws
+       about 600 uA, 20% over the specification's 500 uA for one converter,
+       and no row of the dual measures it.
+     - Serious
+     - The row dual_supply_tt at 500 uA. The OTA is redesigned to about
+       170 uA with a smaller Miller capacitor so that Cint x wt stays at
+       least 10 mS at ss. Until then the row stands in signoff/pending with
+       its figure.
+     - Not built yet: the row dual_supply_tt (signoff/pending)
+   * - XR5
+     - The dual's rows as first planned add about 72 whole-circuit run
+       equivalents to the 18 of the single converter, taking CI to 60 to 75
+       minutes on 8 cores against the 30-minute aim.
+     - Serious for CI
+     - Runs are shared (six mismatch runs of two 128-cycle windows give
+       channel_match and swap_match, crosstalk and dual_ratio share corner
+       runs), the macro's configuration holds one short row, the comparison
+       with the core-only figures is a recorded make target, every extracted
+       block's fingers are merged, and one dual run is timed first.
+     - CI's wall time in a fresh clone, recorded in the README. The dual's
+       runs are not built yet.

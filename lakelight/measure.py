@@ -100,6 +100,32 @@ def clock_fall_to_d(wave, vdd, window=50e-9):
     return np.array(delays)
 
 
+def p2_margins(wave, vdd, window=50e-9):
+    """For each falling clock edge after which D changes within `window`: the time from that change
+    to the first move of P2 within `window`, FIREB falling or DUMP rising, whichever comes first."""
+    for name in ("clk", "d", "fireb", "dump"):
+        if name not in wave.signals:
+            raise MeasureError(f"the waveform has no {name}")
+    half = vdd / 2
+    falls = falling_edges(wave.time, wave.signals["clk"], half)
+    d = wave.signals["d"]
+    changes = np.sort(np.concatenate([rising_edges(wave.time, d, half), falling_edges(wave.time, d, half)]))
+    releases = falling_edges(wave.time, wave.signals["fireb"], half)
+    dumps = rising_edges(wave.time, wave.signals["dump"], half)
+    margins = []
+    for fall in falls:
+        after = changes[(changes > fall) & (changes < fall + window)]
+        if not len(after):
+            continue
+        moves = np.concatenate([times[(times > fall) & (times < fall + window)] for times in (releases, dumps)])
+        if not len(moves):
+            raise MeasureError(f"neither FIREB nor DUMP moves within {window * 1e9:g} ns of the clock fall at {fall * 1e9:.1f} ns")
+        margins.append(moves.min() - after.min())
+    if not margins:
+        raise MeasureError("D never changes after a falling clock edge")
+    return np.array(margins)
+
+
 def reading(wave, first_cycle, cycles, vdd, guard=1e-9):
     """The reading over `cycles` clock cycles from rising edge number `first_cycle` on.
 

@@ -61,28 +61,51 @@ module lakelight_controller #(
     // the first window after reset still repays the charge drawn while the loop was held
     logic primed;
 
+    // A run still open at a window's end counts against that window too, so its count, valid
+    // and overrange wait until the run ends or passes the limit, at most RUN_LIMIT + 1 cycles.
+    logic                   held;
+    logic [WINDOW_BITS-1:0] held_count;
+    logic                   flagged;
+    logic                   run_open;
+
+    assign flagged  = long_run_next || saturated;
+    assign run_open = decision_count && !flagged;
+
     always_ff @(negedge clk or negedge run_n) begin
         if (!run_n) begin
-            cycle     <= '0;
-            fires     <= '0;
-            run       <= '0;
-            long_run  <= 1'b0;
-            primed    <= 1'b0;
-            count     <= '0;
-            valid     <= 1'b0;
-            overrange <= 1'b0;
+            cycle      <= '0;
+            fires      <= '0;
+            run        <= '0;
+            long_run   <= 1'b0;
+            primed     <= 1'b0;
+            held       <= 1'b0;
+            held_count <= '0;
+            count      <= '0;
+            valid      <= 1'b0;
+            overrange  <= 1'b0;
         end else begin
             cycle <= cycle + 1'b1;
             run   <= run_next;
             valid <= 1'b0;
+
+            if (held && (!decision_count || run_next > RUN_LIMIT)) begin
+                held      <= 1'b0;
+                count     <= held_count;
+                valid     <= 1'b1;
+                overrange <= decision_count;
+            end
+
             if (window_end) begin
                 fires    <= '0;
                 long_run <= 1'b0;
                 primed   <= 1'b1;
-                if (primed) begin
+                if (primed && run_open) begin
+                    held       <= 1'b1;
+                    held_count <= fires_next;
+                end else if (primed) begin
                     count     <= fires_next;
                     valid     <= 1'b1;
-                    overrange <= long_run_next || saturated;
+                    overrange <= flagged;
                 end
             end else begin
                 fires    <= fires_next;

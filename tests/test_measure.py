@@ -241,3 +241,57 @@ def test_fire_pattern_and_longest_run():
 def test_fire_pattern_window_longer_than_run():
     with pytest.raises(measure.MeasureError, match="clock cycles"):
         measure.fire_pattern(synthetic(rise_of(1000), NOMINAL_STEP, 50), 28, 60, VDD)
+
+
+def phase_wave(cycles, fireb_idle=VDD):
+    """Clock falls 100 ns into each cycle. cycles gives (D after the fall, FIREB fall, DUMP rise) in ns
+    into the cycle, None where the line stays idle. Both lines return to idle 190 ns into the cycle."""
+    times = np.arange(0, len(cycles) * 2000) * 0.1e-9
+    into = (times % PERIOD) * 1e9
+    cycle = (times // PERIOD).astype(int)
+    clk = np.where(into < 100.0, VDD, 0.0)
+    d = np.zeros(len(times))
+    fireb = np.full(len(times), fireb_idle)
+    dump = np.zeros(len(times))
+    previous = 0.0
+    for number, (decision, release, rise) in enumerate(cycles):
+        inside = cycle == number
+        d[inside] = np.where(into[inside] < 103.5, previous, decision)
+        if release is not None:
+            fireb[inside & (into >= release) & (into < 190.0)] = VDD - fireb_idle
+        if rise is not None:
+            dump[inside & (into >= rise) & (into < 190.0)] = VDD
+        previous = decision
+    return measure.Waveform(times, {"clk": clk, "d": d, "fireb": fireb, "dump": dump})
+
+
+def test_p2_margin_known_answer():
+    wave = phase_wave([(VDD, 110.0, None), (0.0, None, 108.0), (VDD, 109.0, None)])
+    # D crosses half the supply at 103.5 ns, FIREB at 110 ns and DUMP at 108 ns
+    assert measure.p2_margins(wave, VDD) == pytest.approx([6.5e-9, 4.5e-9, 5.5e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [(111.0, 106.0), (106.0, 111.0)])
+def test_p2_margin_takes_the_earlier_move(order):
+    release, dump = order
+    wave = phase_wave([(VDD, release, dump)])
+    assert measure.p2_margins(wave, VDD) == pytest.approx([2.5e-9], abs=1e-12)
+
+
+def test_p2_margin_ignores_a_rising_fireb():
+    wave = phase_wave([(VDD, 110.0, None)], fireb_idle=0.0)
+    with pytest.raises(measure.MeasureError, match="neither FIREB nor DUMP"):
+        measure.p2_margins(wave, VDD)
+
+
+def test_p2_margin_without_decisions():
+    wave = phase_wave([(0.0, None, 108.0), (0.0, None, 108.0)])
+    with pytest.raises(measure.MeasureError, match="never changes"):
+        measure.p2_margins(wave, VDD)
+
+
+def test_p2_margin_needs_the_phase_lines():
+    wave = phase_wave([(VDD, 110.0, None)])
+    del wave.signals["dump"]
+    with pytest.raises(measure.MeasureError, match="no dump"):
+        measure.p2_margins(wave, VDD)

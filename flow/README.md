@@ -91,13 +91,13 @@ includes the routed path.
 | stand-in path: t_fire_ns, ngspice | 1.269 | 0.540 |
 | stand-in path: delay in OpenSTA | 2.126 ns | 0.708 ns |
 | stand-in ratio, OpenSTA / ngspice | 1.675 | 1.312 |
-| routed path: t_fire_ns, ngspice | 1.574 | 0.712 |
-| routed path: p2_margin_ns, ngspice | 6.043 | 3.471 |
-| routed path: fire path in OpenSTA, no derate | 2.486 ns | 0.894 ns |
-| routed ratio, OpenSTA / ngspice | 1.579 | 1.256 |
-| allowed by fire_margin, OpenSTA | 10.45 ns | 4.00 ns |
-| allowed by fire_delay (3 ns), OpenSTA | 4.74 ns | 3.77 ns |
-| bound in the SDC | 4.73 ns | 3.76 ns |
+| routed path: t_fire_ns, ngspice | 1.682 | 0.756 |
+| routed path: p2_margin_ns, ngspice | 5.936 | 3.427 |
+| routed path: fire path in OpenSTA, no derate | 2.584 ns | 0.927 ns |
+| routed ratio, OpenSTA / ngspice | 1.536 | 1.226 |
+| allowed by fire_margin, OpenSTA | 10.17 ns | 3.90 ns |
+| allowed by fire_delay (3 ns), OpenSTA | 4.61 ns | 3.68 ns |
+| bound in the SDC | 4.60 ns | 3.67 ns |
 
 fire_delay is the tighter row at both corners, so it sets the bound, rounded
 down. With the stand-in ratio the bounds were 5.02 and 3.93 ns, which would
@@ -117,15 +117,15 @@ Figures of `signoff sim signoff/lakelight.toml flow --corner tt`, with the
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack | 2.120 ns | 2.821 ns |
-| hold slack | 0.140 ns | 0.107 ns |
-| fire bound slack | 2.120 ns | 2.821 ns |
-| fire hold slack | 2.216 ns | 0.801 ns |
-| recovery slack | 81.27 ns | 80.52 ns |
-| removal slack | 0.140 ns | 0.107 ns |
+| setup slack | 1.887 ns | 2.697 ns |
+| hold slack | 0.238 ns | 0.150 ns |
+| fire bound slack | 1.887 ns | 2.697 ns |
+| fire hold slack | 2.282 ns | 0.827 ns |
+| recovery slack | 81.28 ns | 80.53 ns |
+| removal slack | 0.238 ns | 0.150 ns |
 
-The detailed router ends with no violation. The die is 82 um x 82 um and holds
-60 flip-flops. The worst hold slack at both corners is the removal check from
+The detailed router ends with no violation. The die is 95.5 um x 95.5 um and holds
+77 flip-flops. The worst hold slack at both corners is the removal check from
 the synchroniser's output to the counter registers.
 
 ## Routed decision path
@@ -151,6 +151,6 @@ fire_timing with the routed path (`signoff sim signoff/lakelight.toml fire_timin
 
 | Corner | t_fire_ns | p2_margin_ns |
 |---|---|---|
-| ss | 1.574 | 6.043 |
-| tt | 0.971 | 4.181 |
-| ff | 0.712 | 3.471 |
+| ss | 1.682 | 5.936 |
+| tt | 1.029 | 4.123 |
+| ff | 0.756 | 3.427 |
