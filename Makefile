@@ -1,5 +1,9 @@
 CONFIG := signoff/lakelight.toml
 CORE_CONFIG := signoff/lakelight_core.toml
+MACRO_CONFIG := signoff/lakelight_macro.toml
+BLOCKS := lakelight_core lakelight_bias lakelight_comparator lakelight_phases
+BLOCK_CONFIGS := $(CORE_CONFIG) signoff/lakelight_bias.toml signoff/lakelight_comparator.toml signoff/lakelight_phases.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_cold_rc_typical,ff_hot_low_supply,ss_rc_low,ff_rc_high
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -8,22 +12,35 @@ JOBS ?= $(shell nproc)
 MODEL_JOBS ?= $(shell echo $$(( $(JOBS) * 3 / 2 )))
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup build test signoff pytest demo plots gmid layout extract crossings clean
+.PHONY: all setup build test signoff pytest demo plots gmid layout extract lef coupling compare crossings clean
 
 all: build
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest matplotlib klayout
 
-build: setup gmid layout extract
+build: setup gmid layout extract lef
 
 layout:
-	$(KLAYOUT_PYTHON) layout/lakelight_core.py build/layout/lakelight_core.gds
+	for block in $(BLOCKS); do $(KLAYOUT_PYTHON) layout/$$block.py build/layout/$$block.gds || exit 1; done
+	$(KLAYOUT_PYTHON) layout/lakelight.py build/layout/lakelight.gds
 
-# Magic's extraction of the core with each finger's devices merged, which the converter's benches simulate
+# Magic's extraction of every drawn block and of the macro, each with its fingers merged for the converter's benches
 extract: layout
 	signoff extract $(CORE_CONFIG) lakelight_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/lakelight_core.spice build/extracted/lakelight_core_merged.spice
+	for block in bias comparator phases; do signoff extract signoff/lakelight_$$block.toml lakelight_$$block || exit 1; done
+	signoff extract $(MACRO_CONFIG) lakelight
+	for cell in $(BLOCKS) lakelight; do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; done
+
+# the macro's abstract, written by Magic from the GDS
+lef: layout
+	@mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lakelight_lef.tcl > build/lef/lakelight_lef.log 2>&1 || { cat build/lef/lakelight_lef.log; exit 1; }
+	@test -s build/lef/lakelight.lef || { cat build/lef/lakelight_lef.log; exit 1; }
+
+# top-level coupling of the switching lines into IN and OUT, from the macro's extraction less the blocks' own
+coupling: extract
+	$(PYTHON) design/coupling.py build/extracted
 
 gmid:
 	$(PYTHON) design/gmid.py --out build/gmid
@@ -32,9 +49,12 @@ test: build signoff pytest
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# every configuration runs, and the target fails at the end if any of them failed
 signoff:
-	signoff run -j $(JOBS) $(CORE_CONFIG)
-	signoff run -j $(MODEL_JOBS) $(CONFIG)
+	@status=0; \
+	for config in $(BLOCK_CONFIGS) $(MACRO_CONFIG); do signoff run -j $(JOBS) $$config || status=1; done; \
+	signoff run -j $(MODEL_JOBS) $(CONFIG) || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +69,14 @@ plots: setup extract
 	signoff sim $(CONFIG) linearity --corner tt,ss,ff -j 3
 	$(PYTHON) design/plots.py plots
 	$(PYTHON) design/layout_plot.py --gds build/layout/lakelight_core.gds --out plots/lakelight_core_layout.png
+	$(PYTHON) design/layout_plot.py --gds build/layout/lakelight.gds --out plots/lakelight_layout.png
+
+# once, outside CI: the extracted macro's 8 uA to 1 uA ratio error against the core-only converter's
+compare: setup extract
+	@rm -rf build/compare
+	signoff sim design/core_only.toml ratio --corner tt,ss,ff -j 3 --out build/compare/core_only > build/compare.log 2>&1 || { cat build/compare.log; exit 1; }
+	signoff sim $(CONFIG) ratio --corner tt,ss,ff -j 3 --out build/compare/macro >> build/compare.log 2>&1 || { cat build/compare.log; exit 1; }
+	$(PYTHON) design/compare_ratio.py build/compare/core_only build/compare/macro
 
 # once, outside CI: each block's shortest bench at the crossings, then the whole-circuit cases
 # every step runs, and the target fails at the end if any of them failed

@@ -18,14 +18,12 @@ Xbias bias_vdd 0 vbp lakelight_bias
 Xota vdd 0 0 0 out vbp lakelight_ota
 Cout out 0 40p
 
-.save i(Vbias) @m.xbias.xms1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xms3.msky130_fd_pr__pfet_01v8[id]
+* no device inside the bias is probed, because an extracted bias has its devices renumbered
+.save i(Vbias)
 
 .control
 set num_threads=1
 tran 20n 400u
-
-let injected = abs(@m.xbias.xms1.msky130_fd_pr__nfet_01v8[id])
-let standing = abs(@m.xbias.xms3.msky130_fd_pr__pfet_01v8[id])
 
 * 20 us after each return, and the final value just before the next dip, averaged over 1 us against trapezoidal ringing
 meas tran ibias_0v avg i(Vbias) from=123u to=124u
@@ -34,8 +32,6 @@ meas tran ibias_0v4 avg i(Vbias) from=231u to=232u
 meas tran final_0v4 avg i(Vbias) from=299u to=300u
 meas tran ibias_0v8 avg i(Vbias) from=331u to=332u
 meas tran final_0v8 avg i(Vbias) from=399u to=400u
-meas tran istart avg injected from=399u to=400u
-meas tran istanding avg standing from=399u to=400u
 
 * a final current under half the design current means the bias never came back
 let error_0v_pct = 100*abs(ibias_0v - final_0v)/abs(final_0v)
@@ -60,17 +56,11 @@ if error_0v8_pct > settle_error_pct
 end
 
 let bias_ua = abs(final_0v8)*1e6
-let startup_na = abs(istart)*1e9
-let standing_na = abs(istanding)*1e9
-let standing_pct = 100*abs(istanding)/abs(final_0v8)
 echo "settle_error_pct = $&settle_error_pct"
 echo "error_0v_pct = $&error_0v_pct"
 echo "error_0v4_pct = $&error_0v4_pct"
 echo "error_0v8_pct = $&error_0v8_pct"
 echo "bias_ua = $&bias_ua"
-echo "startup_na = $&startup_na"
-echo "standing_na = $&standing_na"
-echo "standing_pct = $&standing_pct"
 .endc
 
 .end

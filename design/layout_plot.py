@@ -15,6 +15,7 @@ LAYERS = [
     ("met1", (68, 20), "#4060d0"),
     ("met2", (69, 20), "#c060c0"),
     ("met3", (70, 20), "#30b0b0"),
+    ("met4", (71, 20), "#8080ff"),
     ("capm", (89, 44), "#e09030"),
     ("met5", (72, 20), "#606060"),
 ]
@@ -33,8 +34,9 @@ def main():
     figure, axes = plt.subplots(figsize=(6, 6 * outline.height() / outline.width()), dpi=110)
     for name, (number, purpose), colour in LAYERS:
         region = db.Region(cell.begin_shapes_rec(layout.layer(number, purpose))).merged()
-        shapes = [[(point.x * layout.dbu, point.y * layout.dbu) for point in polygon.each_point_hull()]
-                  for polygon in region.each()]
+        # rings have holes, which a hull would fill, so each polygon goes in as trapezoids
+        shapes = [[(point.x * layout.dbu, point.y * layout.dbu) for point in piece.each_point()]
+                  for polygon in region.each() for piece in polygon.decompose_trapezoids()]
         axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=0.45, label=name))
     axes.set_xlim(outline.left, outline.right)
     axes.set_ylim(outline.bottom, outline.top)

@@ -31,7 +31,7 @@ set_output_delay -clock clk -clock_fall 0 [get_ports fire]
 # clock fall to fire, from fire_delay at ss and ff scaled by the routed path's
 # OpenSTA to ngspice ratio (flow/README.md); a run with both corners loaded
 # gets the tighter bound at both
-set fire_bounds {slow 4.60 fast 3.67}
+set fire_bounds {slow 3.29 fast 2.74}
 if {[info exists ::lakelight_corner]} {
     set fire_bound [dict get $fire_bounds $::lakelight_corner]
 } else {

@@ -17,7 +17,8 @@ from .decks import (FIRST_RISE, PERIOD, RESET_CYCLES, ROOT, WARMUP_CYCLES, envir
 
 LINEARITY_POINTS = 25
 LINEARITY_CYCLES = 65536
-SIGNALS = ("clk", "d", "out", "sum", "vref", "supply")
+SIGNALS = ("clk", "d", "out", "sum", "vref", "supply", "fireb", "dump")
+MACRO_CYCLES = 30
 
 DECK = """\
 * lakelight {name}: {ipd_na:g} nA for {cycles} cycles
@@ -47,7 +48,7 @@ xcontroller vdd 0 clk rst_n dec d decision_path
 
 * settled start: OUT at VREF, SUM at VSS, decision latched low
 .ic v(xdut.out)=1.0 v(in)=0 v(dec)=0
-.save v(clk) v(d) v(xdut.out) v(in) v(vref) i(vsupply)
+.save v(clk) v(d) v(xdut.out) v(in) v(vref) i(vsupply) v(xdut.fireb) v(xdut.dump)
 * klu: about a fifth faster than the default solver on this circuit
 .options klu
 * steps of up to 2 ns between the clock's edges, where nothing switches
@@ -56,7 +57,7 @@ xcontroller vdd 0 clk rst_n dec d decision_path
 .control
 run
 let supply = -i(vsupply)
-wrdata {output} v(clk) v(d) v(xdut.out) v(in) v(vref) supply
+wrdata {output} v(clk) v(d) v(xdut.out) v(in) v(vref) supply v(xdut.fireb) v(xdut.dump)
 .endc
 .end
 """
@@ -128,9 +129,7 @@ def ratio(decision_path="decision_path"):
     print(f"vsum_fire_1ua_mv = {sum_at_fire_end(low_wave, low) * 1e3:.6g}")
     print(f"ratio_8_to_1 = {high.packets / low.packets:.6g}")
     print(f"wrong_decisions = {high_wrong + low_wrong}")
-    vdd = float(environment("SIGNOFF_VDD"))
-    delays = np.concatenate([measure.clock_fall_to_d(wave, vdd) for wave in (high_wave, low_wave)])
-    print(f"clk_fall_to_d_ns = {np.max(delays) * 1e9:.4g}")
+    print_fire_timing((high_wave, low_wave))
     print(f"cpu_minutes_per_run = {(cpu[runs['high'][0]] + cpu[runs['low'][0]]) / 2 / 60:.4g}")
 
     # the model at the same currents over the same window
@@ -148,6 +147,29 @@ def ratio(decision_path="decision_path"):
     print(f"ratio_error_signed_pct = {transistor_error:.6g}")
     print(f"model_diff_pct = {abs(model_ratio / transistor_ratio - 1) * 100:.6g}")
     print(f"model_error_diff_points = {abs(model_error - transistor_error):.6g}")
+
+
+def print_fire_timing(waves):
+    """CLK fall to D, and D settled ahead of the first move of P2, worst over the runs."""
+    vdd = float(environment("SIGNOFF_VDD"))
+    delays = np.concatenate([measure.clock_fall_to_d(wave, vdd) for wave in waves])
+    margins = np.concatenate([measure.p2_margins(wave, vdd) for wave in waves])
+    print(f"clk_fall_to_d_ns = {np.max(delays) * 1e9:.4g}")
+    print(f"p2_margin_ns = {np.min(margins) * 1e9:.4g}")
+
+
+def macro():
+    """The 8 uA to 1 uA ratio over a short window, for the drawn macro's own configuration."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    cycles = MACRO_CYCLES
+    runs = {name: write_deck(folder, name, ipd, cycles) for name, ipd in (("high", 8e-6), ("low", 1e-6))}
+    simulate(runs.values())
+    (high_wave, high, high_wrong), (low_wave, low, low_wrong) = (read_run(runs[name][1], cycles) for name in ("high", "low"))
+    print(f"ratio_error_pct = {measure.ratio_error_pct(high, low, 8):.6g}")
+    print(f"ratio_8_to_1 = {high.packets / low.packets:.6g}")
+    print(f"supply_ua = {mean_between(high_wave, 'supply', *window(high_wave, high)) * 1e6:.6g}")
+    print(f"wrong_decisions = {high_wrong + low_wrong}")
+    print_fire_timing((high_wave, low_wave))
 
 
 def brownout():
@@ -256,7 +278,7 @@ def linearity():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=("ratio", "offset", "loop", "brownout", "linearity", "burst"))
+    parser.add_argument("bench", choices=("ratio", "offset", "loop", "brownout", "linearity", "burst", "macro"))
     parser.add_argument("--decision-path", default="decision_path",
                         help="the file under benches/ that closes DEC to D (ratio only)")
     arguments = parser.parse_args()
@@ -264,7 +286,8 @@ def main():
         if arguments.bench == "ratio":
             ratio(arguments.decision_path)
         else:
-            {"offset": offset, "loop": loop, "brownout": brownout, "linearity": linearity, "burst": burst}[arguments.bench]()
+            {"offset": offset, "loop": loop, "brownout": brownout, "linearity": linearity, "burst": burst,
+             "macro": macro}[arguments.bench]()
     except measure.MeasureError as error:
         sys.exit(f"{arguments.bench}: {error}")
 

@@ -64,7 +64,7 @@ XM42 dump_b_n1 clk_b dump_b_n2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad
 XM43 dump_b_n2 d_b VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * switch drivers
-* 1 um and 2 um: edges under 1 ns into 100 fF at ss
+* 1 um and 2 um: edges of about 1 ns into 100 fF at ss (1.09 ns drawn)
 XM44 P1 p1_enable_b VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM45 P1 p1_enable_b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM46 P1B p1_enable VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
