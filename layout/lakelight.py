@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from devices import LAYERS, Canvas, grid
+from devices import Canvas, grid
 
 BLOCKS = ["lakelight_core", "lakelight_bias", "lakelight_comparator", "lakelight_phases"]
 RING = 2.0
@@ -14,7 +14,7 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("lakelight")
 canvas = Canvas(layout, top)
-box, via, label, pin = canvas.box, canvas.via, canvas.label, canvas.pin
+box, via, pin = canvas.box, canvas.via, canvas.pin
 
 
 class Block:
@@ -140,7 +140,7 @@ def build(folder, path):
         for side in (-1.2, 1.2):
             via(sum_x + side, y, "met2", "met3")
 
-    def under_in(y, x1, x2, net):
+    def under_in(y, x1, x2):
         """A met2 line across IN, dropped to met1 under the VSS shield."""
         left, right = sorted((x1, x2))
         horizontal("met2", y, left, sum_x - 2.3)
@@ -176,7 +176,7 @@ def build(folder, path):
     y = depth["VREF"]
     vertical("met3", vref_x, y, core_bottom + 0.5)
     via(vref_x, y, "met2", "met3")
-    under_in(y, inn_x, vref_x, "VREF")
+    under_in(y, inn_x, vref_x)
     via(inn_x, y, "met2", "met3")
     vertical("met3", inn_x, comparator.top, y)
     via(pin_x, y, "met2", "met3")
@@ -186,7 +186,7 @@ def build(folder, path):
     clock_y = row_y - 1.0
     comparator_clock, _ = comparator.port("CLK")
     phases_clock, _ = phases.port("CLK")
-    under_in(clock_y, comparator_clock, phases_clock, "CLK")
+    under_in(clock_y, comparator_clock, phases_clock)
     for x in (comparator_clock, phases_clock):
         via(x, clock_y, "met2", "met3")
         vertical("met3", x, clock_y, row_y + 0.5)
