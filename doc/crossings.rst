@@ -192,7 +192,10 @@ The overload case of the design review (PR1) was run once at tt by
 for 8 or for 12 cycles from cycle 50 of a 250-cycle window, then 1 uA again,
 with the extracted core and the stand-in decision path of
 benches/decision_path_standin.spice. The same bench ran the model with its
-parameters from the block runs of that corner over the same window.
+parameters from the block runs of that corner over the same window. Once
+every block was drawn, the same command was run again on the extracted
+macro with the controller's routed decision path (benches/decision_path.spice)
+and gave the same counts and runs in every column of the table.
 
 .. list-table::
    :header-rows: 1

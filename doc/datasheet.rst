@@ -10,45 +10,61 @@ decides whether a packet of Cref x VREF = 2.5 pC is returned to SUM. Over a
 window of 65,536 cycles the conversion controller counts the packets, so the
 reading rests on the capacitor ratio Cint/Cref = 16 and on VREF, not on a
 resistor. The analog macro holds a beta-multiplier bias with start-up, the
-core (OTA, charge-packet DAC and Cint, drawn and extracted), the comparator
-and the phase generator. The controller is synthesised and routed by the
-PDK's OpenROAD flow.
+core (OTA, charge-packet DAC and Cint), the comparator and the phase
+generator, each drawn, and is assembled as a hard macro of 175.5 um x
+298.35 um with a LEF abstract. The controller is synthesised and routed by
+the PDK's OpenROAD flow.
 
 Every figure below names its source: the real-number model, the schematic, or
-the extracted layout of the core with the other blocks as schematics. The
-command that made it is given with it. ``signoff run`` is the whole sign-off
+an extracted layout (a block alone, or the whole macro). The command that
+made it is given with it. ``signoff run`` is the whole sign-off
 in CI, and ``signoff sim CONFIG BENCH --corner C`` runs one bench.
 
 Pins
 ----
 
-Analog macro ``lakelight`` (spice/lakelight.spice):
+Analog macro ``lakelight`` (spice/lakelight.spice, drawn by layout/lakelight.py).
+Every pin sits on the bottom edge of the macro (y = 0), at the x of its
+centre in the table, and is 0.6 um wide on met3 or a ring segment on met4:
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Direction
+     - Metal, x
      - Function
-   * - VDD, VSS
+   * - VSS
      - supply
-     - 1.62 to 1.98 V; VSS is also the virtual ground of SUM
-   * - VREF
-     - in
-     - 1.0 V packet reference from the board; every cycle draws the same
-       2.5 pC from it, whatever the light
-   * - IN
-     - in
-     - photodiode cathode side; the photocurrent flows out of SUM
+     - met4, 12.28 to 27.5 um (the outer ring)
+     - ground and the virtual ground of SUM
+   * - VDD
+     - supply
+     - met4, 28.5 to 32.5 um (the inner ring, through a gap in the outer)
+     - 1.62 to 1.98 V
    * - CLK
      - in
+     - met3, 59.49 um
      - 5 MHz conversion clock; the comparator decides at the rising edge and
        P2 occupies the low half
    * - DEC
      - out
+     - met3, 90.44 um
      - the comparator's latched decision, to the controller's ``decision``
+   * - VREF
+     - in
+     - met3, 93.54 um
+     - 1.0 V packet reference from the board; every cycle draws the same
+       2.5 pC from it, whatever the light
+   * - IN
+     - in
+     - met3, 104.26 um
+     - photodiode cathode side; the photocurrent flows out of SUM. The line
+       runs straight up into the core's SUM column with VSS on met3 on both
+       sides and on met2 below
    * - D
      - in
+     - met3, 121.76 um
      - the controller's ``fire``, which steers the packet of the current P2
 
 Conversion controller ``lakelight_controller`` (rtl/lakelight_controller.sv):
@@ -90,8 +106,8 @@ Conversion controller ``lakelight_controller`` (rtl/lakelight_controller.sv):
    * - overrange
      - out
      - 1
-     - the last window held fire at 1 for more than 16 cycles in a row (the
-       run counted across windows), or its count saturated
+     - a run of more than 16 fire cycles touched the last window (the run
+       counted across windows), or its count saturated
 
 Operating conditions
 --------------------
@@ -125,11 +141,13 @@ Characteristics
 
 The figures come from ``signoff run signoff/lakelight.toml`` in CI at the
 three corners, unless the command names another configuration or a
-``signoff sim`` run. Bench names are given in the last column. "Extracted"
-means the whole circuit with the drawn core extracted (Magic's netlist with
-each device's fingers merged) and the other blocks as schematics. "Extracted
-loads" is the loop's schematic copy carrying the core's extracted wiring.
-The worst value is the one nearest its limit, with its corner.
+``signoff sim`` run. Bench names are given in the last column. "Extracted
+macro" means the whole converter as Magic's flat extraction of the drawn
+macro, with each device's fingers merged, and the controller's routed
+decision path as kit cells. "Extracted bias", "extracted core" and so on name
+one drawn block's own extraction. "Extracted loads" is the loop's schematic
+copy carrying the core's extracted wiring. The worst value is the one
+nearest its limit, with its corner.
 
 .. list-table::
    :header-rows: 1
@@ -144,25 +162,25 @@ The worst value is the one nearest its limit, with its corner.
    * - 8 uA to 1 uA ratio error, 250 cycles, counts plus residue
      - 0.5% at tt, 1% at every corner
      - 0.054%
-     - 0.057% (ss)
-     - extracted
+     - 0.056% (ss)
+     - extracted macro
      - ``ratio``
    * - Supply current in conversion at 8 uA
      - 500 uA at tt
-     - 309 uA
-     - 463 uA (ff, no limit)
-     - extracted
+     - 311 uA
+     - 462 uA (ff, no limit)
+     - extracted macro
      - ``ratio``
    * - Offset at 85 C: intercept of the 100 nA and 1 uA readings, 200 cycles each, 6 mismatch samples
      - 5 nA (stretch 1 nA)
      - 
-     - -0.025 to -0.015 nA
-     - extracted, mismatch
+     - -0.024 to 0.040 nA
+     - extracted macro, mismatch
      - ``offset``
    * - Integrator loop gain at DC, packet connected and not, OUT at 0.6, 1.0 and 1.4 V
      - 60 dB
      - 79.3 dB
-     - 72.1 dB (ss, OUT at 1.4 V)
+     - 72.0 dB (ss, OUT at 1.4 V)
      - extracted loads
      - ``loop``
    * - Phase margin, packet connected and not
@@ -173,27 +191,27 @@ The worst value is the one nearest its limit, with its corner.
      - ``loop``
    * - Bias start-up error 20 us after a 10 us supply ramp
      - 2%
-     - 0.0015%
-     - 0.0023% (ss)
-     - schematic
+     - 0.0016%
+     - 0.0024% (ss)
+     - extracted bias
      - ``startup``
    * - INL in % of 10 uA, 10 nA to 10 uA, 65,536-cycle windows, endpoint fit
      - 0.1% (stretch 0.03%)
-     - 0.020%
-     - 0.022% (ss)
+     - 0.019%
+     - 0.020% (ss)
      - model
      - ``linearity``
    * - Model against transistors on the 8:1 ratio
      - 0.5%
-     - 0.0026%
-     - 0.0032% (ff)
-     - model and extracted
+     - 0.0030%
+     - 0.0034% (ff)
+     - model and extracted macro
      - ``ratio``
    * - Model's ratio error less the transistors' (project row)
      - 0.01 points
-     - 0.0026
-     - 0.0032 (ff)
-     - model and extracted
+     - 0.0030
+     - 0.0034 (ff)
+     - model and extracted macro
      - ``ratio``
    * - Controller bench, failed checks
      - 0
@@ -210,13 +228,13 @@ The worst value is the one nearest its limit, with its corner.
    * - Controller setup slack, 5% derate, slow and fast
      - 0 ns
      - 
-     - 2.12 ns (slow), 2.82 ns (fast)
+     - 0.600 ns (slow), 1.772 ns (fast)
      - routed
      - ``flow``
    * - Controller hold slack, 5% derate, slow and fast
      - 0 ns
      - 
-     - 0.140 ns (slow), 0.107 ns (fast)
+     - 0.277 ns (slow), 0.161 ns (fast)
      - routed
      - ``flow``
    * - Detailed-route violations
@@ -228,32 +246,68 @@ The worst value is the one nearest its limit, with its corner.
    * - Bias error 20 us after a supply dip to 0, 0.4 or 0.8 V (project row)
      - 2%
      - 0.0002%
-     - 0.0002% (ss)
-     - schematic
+     - 0.0003% (ss)
+     - extracted bias
      - ``rearm``
-   * - CLK fall to D through the routed decision path (project row)
+   * - CLK fall to D through the routed decision path, kit cells from their SPICE netlist (project row)
      - 3 ns
-     - 0.97 ns
-     - 1.57 ns (ss)
-     - schematic and routed path
-     - ``fire_timing``
-   * - D settled before FIREB or DUMP moves (project row)
+     - 1.07 ns
+     - 1.74 ns (ss)
+     - extracted macro
+     - ``ratio``
+   * - D settled before FIREB or DUMP moves, the same (project row)
      - 1 ns
-     - 4.18 ns
-     - 3.47 ns (ff)
-     - schematic and routed path
-     - ``fire_timing``
+     - 5.04 ns
+     - 4.05 ns (ff)
+     - extracted macro
+     - ``ratio``
+   * - CLK fall to D, kit cells extracted from their layout (project row)
+     - 3 ns
+     - 1.38 ns
+     - 2.33 ns (ss)
+     - extracted macro
+     - ``macro`` (lakelight_macro.toml)
+   * - D settled before FIREB or DUMP moves, the same (project row)
+     - 1 ns
+     - 4.73 ns
+     - 3.83 ns (ff)
+     - extracted macro
+     - ``macro`` (lakelight_macro.toml)
+   * - 8 uA to 1 uA ratio error over 30 cycles (project row)
+     - 1%
+     - 0.078%
+     - 0.078% (tt)
+     - extracted macro
+     - ``macro`` (lakelight_macro.toml)
+   * - Bias start-up error, the drawn bias alone (project row)
+     - 2%
+     - 0.0016%
+     - 0.0025% (ss)
+     - extracted bias
+     - ``startup`` (lakelight_bias.toml)
+   * - Comparator decision errors at steps down to 0.2 mV, INP from 1 kOhm and 3.5 pF (project row)
+     - 0
+     - 0
+     - 0
+     - extracted comparator
+     - ``comparator`` (lakelight_comparator.toml)
+   * - Non-overlap of the phases, outputs loaded with 100 fF (project row)
+     - 2 ns
+     - 7.75 ns
+     - 7.30 ns (ss)
+     - extracted phases
+     - ``phases`` (lakelight_phases.toml)
    * - Decisions against OUT beyond 2 mV in the ratio runs (project row)
      - 0
      - 0
      - 0
-     - extracted
+     - extracted macro
      - ``ratio``
    * - Packet growth, OUT step at 10 uA against 10 nA (project row)
      - 0.1%
      - 0.075%
      - 0.080% (ss)
-     - extracted, Magic's netlist
+     - extracted core, Magic's netlist
      - ``core`` (lakelight_core.toml)
    * - Committed routed path equal to the flow's (project row)
      - 0
@@ -264,7 +318,7 @@ The worst value is the one nearest its limit, with its corner.
    * - Cint x wt, packet connected
      - 10 mS (plan)
      - 18.0 mS
-     - 13.5 mS (ss)
+     - 13.7 mS (ss)
      - extracted loads
      - ``loop``
    * - S_ref settling at the end of P1
@@ -281,9 +335,9 @@ The worst value is the one nearest its limit, with its corner.
      - ``core``
    * - SUM when S_fire opens, 8 uA and 1 uA
      - none
-     - -0.46 and -0.070 mV
+     - -0.46 and -0.071 mV
      - -0.52 and -0.079 mV (ss)
-     - extracted
+     - extracted macro
      - ``ratio``
    * - Noise in a 65,536-cycle window at 10 uA
      - none
@@ -291,18 +345,24 @@ The worst value is the one nearest its limit, with its corner.
      - 0.053 counts rms (ff)
      - estimate from .noise
      - ``signoff sim ... noise``
-   * - Core DRC (KLayout and Magic) and LVS
+   * - DRC (KLayout and Magic) and LVS of every drawn block and of the macro
      - no error, match
      - pass
      - 
      - layout
-     - ``signoff run`` on lakelight_core.toml
-   * - Core area
-     - none
-     - 37,416 um2
+     - ``signoff run`` on each configuration of kind analog
+   * - LEF abstract of the macro against its layout
+     - signoff's lef check
+     - pass
      - 
      - layout
-     - ``signoff run`` on lakelight_core.toml
+     - ``signoff run`` on lakelight_macro.toml
+   * - Macro area
+     - 0.06 mm2 (plan)
+     - 52,360 um2
+     - 
+     - layout
+     - ``signoff run`` on lakelight_macro.toml
 
 Curves
 ------
@@ -497,7 +557,7 @@ about 10 cycles (density 0.896 at 10 uA at ff).
 
    * - Burst
      - Packets for the input charge
-     - Packets, whole circuit (extracted core)
+     - Packets, extracted macro with the routed decision path
      - Packets, model
      - Longest run, whole circuit
      - Longest run, model
@@ -566,27 +626,33 @@ counter's placement. rst_n clears a two-flop synchroniser on the falling edge
 asynchronously, and its output releases every register. The 16-bit counter
 counts fire cycles over windows of exactly 65,536 cycles. At each window end
 it loads count and overrange and strobes valid, except after the first window
-after reset, which still repays the charge drawn while the loop was held.
+after reset, which still repays the charge drawn while the loop was held. A
+run of fire cycles still open at a window's end counts against that window
+too, so its count, valid and overrange wait until the run ends or passes 16
+cycles, at most 17 cycles after the boundary, and a run that passes 16 flags
+every window it touched. An overload that ends just before a window
+boundary therefore flags the window that lost the charge, not only the next
+one.
 
 .. list-table:: Controller verification (``signoff run``, benches ``logic`` and ``flow``)
    :header-rows: 1
 
    * - Check
      - Result
-   * - Self-checking Icarus bench with the model: windows at 10 nA, 100 nA, 1 uA, 5 uA and 10 uA, saturation at 13 uA, the half-window overload, 100 uA bursts of 8 and 12 cycles, runs of 16 and 17 cycles inside a window and across its end, the first window after reset, and resets released just before and after both clock edges
-     - 221 checks, 0 failures
+   * - Self-checking Icarus bench with the model: windows at 10 nA, 100 nA, 1 uA, 5 uA and 10 uA, saturation at 13 uA, the half-window overload, 100 uA bursts of 8 and 12 cycles, an 8-cycle burst that ends 2 cycles before a window's end, runs of 16 and 17 cycles inside a window and across its end, the first window after reset, and resets released just before and after both clock edges
+     - 243 checks, 0 failures
    * - Reset test: outputs that are X or Z at 110 checkpoints after rst_n falls and after it rises
      - 0 unknown
    * - Setup slack with 5% derate, ss_n40C_1v60 / ff_n40C_1v95
-     - 2.120 ns / 2.821 ns (the fire bound is the worst path)
+     - 0.600 ns / 1.772 ns (the fire bound is the worst path)
    * - Hold slack with 5% derate, slow / fast
-     - 0.140 ns / 0.107 ns (removal at the counter registers)
+     - 0.277 ns / 0.161 ns (removal at the counter registers)
    * - Recovery slack, slow / fast
-     - 81.27 ns / 80.52 ns
+     - 81.28 ns / 80.53 ns
    * - Detailed-route violations
      - 0
    * - Die
-     - 82 um x 82 um, 60 flip-flops
+     - 95.5 um x 95.5 um, 77 flip-flops
 
 The controller goes through the PDK's stock OpenROAD flow for sky130hd
 (flow/run.sh, flow/config.mk), repaired at ss_n40C_1v60 and ff_n40C_1v95 in
@@ -600,8 +666,9 @@ transition, a load of 25 fF on fire (the D pin of the phase generator, 11.1
 fF at tt from an ngspice charge measurement, plus 14 fF of route), and a bound
 on clk fall to fire at each library corner. The bound comes from the rows
 fire_margin and fire_delay, converted to the timer's scale by the ratio of the
-routed path's delay in OpenSTA (the ``flow`` bench) to its delay in ngspice
-(the ``fire_timing`` bench):
+routed path's delay in OpenSTA (the ``flow`` bench) to its delay in ngspice on
+the extracted macro with the kit's cells extracted from their layout (the
+``macro`` bench of lakelight_macro.toml):
 
 .. list-table::
    :header-rows: 1
@@ -609,29 +676,31 @@ routed path's delay in OpenSTA (the ``flow`` bench) to its delay in ngspice
    * -
      - ss_n40C_1v60
      - ff_n40C_1v95
-   * - t_fire_ns in ngspice through the routed path
-     - 1.574 ns
-     - 0.712 ns
-   * - p2_margin_ns in ngspice
-     - 6.043 ns
-     - 3.471 ns
+   * - CLK fall to D in ngspice through the routed path
+     - 2.325 ns
+     - 1.002 ns
+   * - D settled before P2 moves, in ngspice
+     - 6.640 ns
+     - 3.834 ns
    * - fire path in OpenSTA before the derate
-     - 2.486 ns
-     - 0.894 ns
+     - 2.562 ns
+     - 0.922 ns
    * - ratio, OpenSTA to ngspice
-     - 1.579
-     - 1.256
+     - 1.102
+     - 0.920
    * - allowed by fire_margin, in OpenSTA
-     - 10.45 ns
-     - 4.00 ns
+     - 8.78 ns
+     - 3.53 ns
    * - allowed by fire_delay (3 ns), in OpenSTA
-     - 4.74 ns
-     - 3.77 ns
+     - 3.31 ns
+     - 2.76 ns
    * - bound in the SDC
-     - 4.73 ns
-     - 3.76 ns
+     - 3.29 ns
+     - 2.74 ns
 
-The tighter row, fire_delay, sets the bound at both corners.
+The tighter row, fire_delay, sets the bound at both corners. It was set from
+a run of the macro before its blocks were final (2.352 ns and 1.013 ns), so
+it is 0.02 ns tighter than the table allows.
 
 The routed decision path (the clock buffers of the decision flop's branch,
 the DEC input buffer, the flop, fire_buffer and count_buffer, with their
@@ -645,17 +714,108 @@ buffer from RST_N.
 Layout
 ------
 
-.. figure:: ../plots/lakelight_core_layout.png
+.. figure:: ../plots/lakelight_layout.png
 
-   The drawn core (layout/lakelight_core.py), 162.5 um x 230.25 um.
+   The macro (layout/lakelight.py), 175.5 um x 298.35 um, drawn from the
+   built GDS.
 
-The core holds the OTA, the DAC switches and a 6 x 6 array of 1.25 pF MIM
-units: 32 form Cint, two on the centre diagonal form Cref, and two dummies sit
-on the other diagonal. The OTA's input pair is a common-centroid cross-quad
-with dummies. SUM runs to the array as one met3 column shielded by VSS, and no
-switching line runs beside it. The core has no DRC error in the kit's KLayout
-deck or in Magic, and matches its schematic in Netgen (``signoff run
-signoff/lakelight_core.toml``).
+Lakelight is a hard macro. Each analog block is drawn by its own klayout.db
+script in layout/, which places the block's devices and draws its wires with
+the device functions of layout/devices.py (MOS rows with their buses, tap
+rings, the straight poly resistor, the MIM unit). layout/lakelight.py reads
+the four blocks' GDS, places them and draws the top-level nets as straight
+wires. Every block and the macro has its own configuration of kind analog,
+with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS
+match in Netgen, and one row on the block alone at every corner:
+
+.. list-table:: Drawn blocks (``signoff run`` on each configuration)
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Matching as drawn
+   * - lakelight_core
+     - 162.5 um x 230.25 um
+     - 37,416 um2
+     - 6 x 6 MIM array with Cref on the centre diagonal and two dummies; the
+       OTA's input pair as a cross-quad with dummies; SUM in one shielded met3
+       column
+   * - lakelight_bias
+     - 36.32 um x 35.9 um
+     - 1,304 um2
+     - PMOS mirror interdigitated; the NMOS 1:4 pair common-centroid with the
+       single unit in the middle and shorted dummies at the ends; the poly
+       resistor straight between two dummy strips tied to VSS
+   * - lakelight_comparator
+     - 42.7 um x 43.5 um
+     - 1,858 um2
+     - input pair and kickback devices as a cross-quad with shorted dummies;
+       the left half drawn once and mirrored, so om and op, np and nm carry
+       equal wiring (within 1 aF on Magic's extraction)
+   * - lakelight_phases
+     - 52.02 um x 28.26 um
+     - 1,470 um2
+     - outputs leave on the top edge, towards the core; the poly delays are
+       straight res_high_po_0p35 strips of 15, 44 and 42 um
+   * - lakelight
+     - 175.5 um x 298.35 um
+     - 52,360 um2
+     - the blocks above, the top-level wires and the supply rings
+
+The core sits at the top of the macro, and the bias, the comparator and the
+phases stand in a row under it. IN runs from the bottom edge straight up into
+the core's SUM column on met3, between two VSS lines on met3 and over a VSS
+strip on met2. The bias and the comparator stand on its left and the phases
+on its right, so no switching line runs beside it. The two lines that must
+cross it, VREF and CLK, drop to met1 under the VSS strip. OUT is taken from
+the core's output rail on the left and runs straight down to the
+comparator's INP, away from every switching line. P1, P1B, FIRE, FIREB and
+DUMP run from the phases' top edge to the core's ports in a channel on the
+right. VDD and VSS are two met4 rings, VSS outside, with straps into each
+block.
+
+.. list-table:: Budgets of the macro
+   :header-rows: 1
+
+   * - Budget
+     - Limit (plan)
+     - Figure
+     - Source
+   * - Area
+     - 0.06 mm2
+     - 0.0524 mm2
+     - layout, lakelight.area_um2 of lakelight_macro.toml
+   * - Top-level coupling of CLK, P1, P1B, FIRE, FIREB, DUMP, DEC and D to IN and to OUT
+     - under 1 fF each
+     - at most 0.0005 fF (FIREB to IN); the other 15 pairs under 0.0001 fF
+     - extracted macro less each block's own extraction, ``make coupling``
+   * - 8 uA to 1 uA ratio error, extracted macro against the core-only converter
+     - within 0.01 points at each corner
+     - tt +0.00005, ss +0.00193, ff -0.00176 points
+     - ``make compare``, outside CI
+
+.. list-table:: The ratio comparison (``make compare``)
+   :header-rows: 1
+
+   * - Corner
+     - Core-only converter (extracted core, other blocks as schematics)
+     - Extracted macro
+   * - tt
+     - -0.05395%
+     - -0.05390%
+   * - ss
+     - -0.05813%
+     - -0.05621%
+   * - ff
+     - -0.04898%
+     - -0.05074%
+
+The LEF abstract (build/lef/lakelight.lef) is written from the GDS by Magic
+(layout/lakelight_lef.tcl, ``make lef``): the pins above with their metal,
+and everything else under obstructions. signoff's lef check holds it to the
+layout. The planted layout fault tests/faults/fire_dump_crossed.patch crosses
+FIRE and DUMP where they enter the core and must fail LVS of the macro.
 
 Limitations
 -----------

@@ -299,7 +299,9 @@ netlists and the plan.
      - ``logic`` bench (both bursts raise overrange, and the next quiet
        window clears it). The whole-circuit run of the bursts at tt
        (doc/crossings.rst) counted 46 and 49 packets with runs of 30 and 34,
-       against the model's 46 and 50 with runs of 31 and 35
+       against the model's 46 and 50 with runs of 31 and 35, first with the
+       extracted core and the stand-in decision path, then with the
+       extracted macro and the routed path
    * - PR2
      - A bound of 2.5 ns on clk fall to fire at ss_n40C_1v60 leaves 0.37 ns
        over the stand-in path's 2.03 ns plus 5% derate. The routed flop's
@@ -463,5 +465,6 @@ stand in signoff/pending until it is.
        runs), the macro's configuration holds one short row, the comparison
        with the core-only figures is a recorded make target, every extracted
        block's fingers are merged, and one dual run is timed first.
-     - CI's wall time in a fresh clone, recorded in the README. The dual's
-       runs are not built yet.
+     - CI's wall time in a fresh clone, recorded in the README (16.5
+       minutes with the drawn macro and its configuration). The dual's runs
+       are not built yet.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a first design that did not work, with its cause and the fix
-that is in the circuit now. All were seen on the schematic.
+that is in the circuit now. The entries under Layout and Macro were seen on
+the drawn blocks, the others on the schematic.
 
 Bias and start-up
 -----------------
@@ -341,3 +342,60 @@ The planted short-channel fault stopped the run instead of failing a row
    layout script alike and rebuilds the extraction (``make extract``), and
    the loop gain at ff falls to 58.0 dB.
 
+
+Macro
+-----
+
+FIRE was shorted to VREF in the channel under the core
+   The first macro placed the phases 3 um right of IN's shield. Once the
+   phases were drawn, their FIRE pin landed 0.26 um from the core's VREF port,
+   and the two met3 lines ran over each other between the VREF track and FIRE's
+   track. Both DRC decks passed, because the shapes merged, and LVS of the
+   macro found VREF carrying FIRE's gates. The macro script now checks every
+   line that rises from the phases against every line that drops from the
+   core's ports and moves the phases right in 0.1 um steps until none meets.
+
+The bias's inner probes failed on its extraction
+   The startup and rearm decks printed the start-up branch's current from
+   ``@m.xbias.xms1...``. An extracted bias has its devices renumbered, so
+   both decks stopped with an ngspice error at every corner. The probes are
+   gone. The start-up branch's current was recorded on the schematic (56 nA
+   standing at tt), and the settle error with its 100% rule still catches a
+   bias that never starts.
+
+A planted schematic fault no longer matched the drawn bias
+   no_startup moved XMS1's drain in the schematic alone. With the bias drawn
+   and simulated from its extraction, signoff compares the two first, so the
+   fault would have stopped the run instead of failing the startup row. The
+   patch now moves the drain in the layout script too and rebuilds the
+   extractions.
+
+The decision path is slower in the macro's configuration than in fire_timing
+   A configuration of kind analog simulates the kit's standard cells from
+   their extracted layout, with wiring capacitance, while the converter's
+   configuration (kind models) simulates them from the kit's SPICE netlist
+   without it. Through the routed decision path, CLK fall to D reads 2.33 ns
+   at ss on the extracted macro in its own configuration (macro bench),
+   against 1.74 ns in the converter's ratio runs and 1.68 ns in fire_timing,
+   which both use the bare cells. The SDC bound first scaled from
+   fire_timing (4.60 ns at ss) would have let a routed path that meets it
+   take about 4.2 ns with extracted cells, over fire_delay. The bound is now
+   scaled from the macro bench's figure (3.29 ns slow, 2.74 ns fast), and the
+   macro's configuration holds the fire timing to the same limits as the
+   converter's rows fire_delay and fire_margin.
+
+The drawn comparator decides 2 to 5 times slower
+   About 10.5 fF of wiring on np and nm and 17.7 fF on om and op take its
+   delay after CLK rises from 1.29 to 6.44 ns at ss (0.59 to 2.51 ns at tt).
+   That is far inside the 100 ns before the decision is taken, and the row
+   comparator_errors is met at every corner. With 0.01 fF between np and
+   nm moving the threshold by about 0.1 mV, the block is drawn as a mirror
+   image with its twists at least 8 um apart and trim stubs set on Magic's
+   extraction. Its margin at ss is thin: an added input offset of -0.15 mV
+   makes a decision error there, as on the schematic.
+
+The phase drivers' edges passed 1 ns at ss
+   The drawn phases give 1.05 to 1.09 ns rising edges into 100 fF at ss
+   (0.97 ns on the schematic), from about 7 to 10 fF of wiring on each output
+   and the junctions of the split fingers. No row judges the edge, and the
+   non-overlap stays above 7 ns. The sizing comment now says about 1 ns.

@@ -152,6 +152,12 @@ class Canvas:
                 self.square("licon", x, y, 0.17)
                 self.square("mcon", x, y, 0.17)
 
+    def strap(self, outline, y):
+        """Vias from a ring's edge at height y to the met2 rail under it."""
+        x1, x2 = outline[0], outline[2]
+        for k in range(int(x2 - x1 - 1.0) + 1):
+            self.via(x1 + 0.5 + k, y, "met1", "met2")
+
     def guarded(self, x0, y, rows, kind):
         """A stack of rows in its own tap ring, 0.8 um clear of the buses; returns the buses and the ring's outline."""
         buses = []
@@ -181,6 +187,26 @@ class Canvas:
             for k in range(5):
                 self.square("mcon", centre, head + 0.2 + k * 0.4, 0.17)
             self.box("met1", centre - 0.205, head - 0.08, centre + 0.205, head + 2.08)
+        return (centre, *heads)
+
+    def lying_resistor(self, x, y, width, length):
+        """resistor laid along x: the strip runs right from x with its lower edge at y.
+
+        Returns the strip's centre line and the left ends of its two heads.
+        """
+        total = length + 4.8
+        self.box("poly", x, y, x + total, y + width)
+        self.box("polyres", x + 2.4, y, x + 2.4 + length, y + width)
+        for layer in ("rpm", "psdm", "npc"):
+            self.box(layer, x - 0.2, y - 0.3, x + total + 0.2, y + width + 0.3)
+        centre = y + width / 2
+        heads = (x + 0.2, x + length + 2.6)
+        for head in heads:
+            self.box("licon", head, centre - 0.095, head + 2.0, centre + 0.095)
+            self.box("li", head - 0.08, centre - 0.175, head + 2.08, centre + 0.175)
+            for k in range(5):
+                self.square("mcon", head + 0.2 + k * 0.4, centre, 0.17)
+            self.box("met1", head - 0.08, centre - 0.205, head + 2.08, centre + 0.205)
         return (centre, *heads)
 
     def mim(self, x, y, size, plate=True, clear=()):

@@ -40,37 +40,9 @@ def row(x0, y, kind, islands, gate_order, strip_order, buses, space=0.5):
     return y + row_height(w, gate_order, strip_order)
 
 
-def lying_resistor(x, y, width, length):
-    """canvas.resistor laid along x: the strip runs right from x with its lower edge at y.
-
-    Returns the strip's centre line and the left ends of its two heads.
-    """
-    total = length + 4.8
-    box("poly", x, y, x + total, y + width)
-    box("polyres", x + 2.4, y, x + 2.4 + length, y + width)
-    for layer in ("rpm", "psdm", "npc"):
-        box(layer, x - 0.2, y - 0.3, x + total + 0.2, y + width + 0.3)
-    centre = y + width / 2
-    heads = (x + 0.2, x + length + 2.6)
-    for head in heads:
-        box("licon", head, centre - 0.095, head + 2.0, centre + 0.095)
-        box("li", head - 0.08, centre - 0.175, head + 2.08, centre + 0.175)
-        for k in range(5):
-            square("mcon", head + 0.2 + k * 0.4, centre, 0.17)
-        box("met1", head - 0.08, centre - 0.205, head + 2.08, centre + 0.205)
-    return (centre, *heads)
-
-
 def contact(x, y):
     square("licon", x, y, 0.17)
     square("li", x, y, 0.33)
-
-
-def strap(outline, y):
-    """Vias from a ring's edge to the rail under it."""
-    x1, x2 = outline[0], outline[2]
-    for k in range(int(x2 - x1 - 1.0) + 1):
-        via(x1 + 0.5 + k, y, "met1", "met2")
 
 
 columns = {}
@@ -102,7 +74,7 @@ def build(path):
     body, strip, spacing = 17.0, 0.69, 0.5
     r_ring = (0.2, 0.2, 0.2 + 2 * RING + 0.4 + body + 4.8, 0.2 + 2 * RING + 0.6 + 3 * strip + 2 * spacing)
     body_x = r_ring[0] + RING + 0.2
-    lower, middle, upper = [lying_resistor(body_x, r_ring[1] + RING + 0.3 + k * (strip + spacing), strip, body)
+    lower, middle, upper = [canvas.lying_resistor(body_x, r_ring[1] + RING + 0.3 + k * (strip + spacing), strip, body)
                             for k in range(3)]
     ring(*r_ring, "p")
 
@@ -195,7 +167,7 @@ def build(path):
 
     # VSS: the resistor's ring sits on the rail, the dummies and the left head tie to that ring
     box("met2", 0.0, 0.0, width_total, 1.0)
-    strap(r_ring, r_ring[1] + 0.205)
+    canvas.strap(r_ring, r_ring[1] + 0.205)
     left = middle[1] + 1.0
     box("met1", left - 0.205, r_ring[1] + 0.1, left + 0.205, r_ring[3] - 0.1)
     right = middle[2] + 1.0
@@ -208,8 +180,8 @@ def build(path):
 
     # VDD: the pmos and stack rings sit on the rail
     box("met2", 0.0, height - 1.0, width_total, height)
-    strap(pmos_ring, pmos_ring[3] - 0.205)
-    strap(stack_ring, stack_ring[3] - 0.205)
+    canvas.strap(pmos_ring, pmos_ring[3] - 0.205)
+    canvas.strap(stack_ring, stack_ring[3] - 0.205)
     for name, y, x1, x2 in pmos:
         if name == "VDD":
             box("met2", x2, y - 0.16, pmos_ring[2] - 0.05, y + 0.16)

@@ -186,34 +186,6 @@ def capacitor(x, y, kind, floor):
     return centre
 
 
-def lying_resistor(x, y, width, length):
-    """A straight res_high_po strip along x from x, its lower edge at y.
-
-    Returns the strip's centre line and the left ends of its two heads.
-    """
-    total = length + 4.8
-    box("poly", x, y, x + total, y + width)
-    box("polyres", x + 2.4, y, x + 2.4 + length, y + width)
-    for layer in ("rpm", "psdm", "npc"):
-        box(layer, x - 0.2, y - 0.3, x + total + 0.2, y + width + 0.3)
-    centre = y + width / 2
-    heads = (x + 0.2, x + length + 2.6)
-    for head in heads:
-        box("licon", head, centre - 0.095, head + 2.0, centre + 0.095)
-        box("li", head - 0.08, centre - 0.175, head + 2.08, centre + 0.175)
-        for k in range(5):
-            square("mcon", head + 0.2 + k * 0.4, centre, 0.17)
-        box("met1", head - 0.08, centre - 0.205, head + 2.08, centre + 0.205)
-    return (centre, *heads)
-
-
-def strap(outline, y):
-    """Vias from a ring's edge to the rail under it."""
-    x1, x2 = outline[0], outline[2]
-    for k in range(int(x2 - x1 - 1.0) + 1):
-        via(x1 + 0.5 + k, y, "met1", "met2")
-
-
 columns = {}
 
 
@@ -258,7 +230,7 @@ def build(path):
     strip, pitch = 0.35, 0.85
     body_x = left + RING + 0.2
     r_ring = (left, 0.2, right, 0.2 + 2 * RING + 0.6 + 3 * strip + 2 * (pitch - strip))
-    r2, r3, r1 = [lying_resistor(body_x, r_ring[1] + RING + 0.3 + k * pitch, strip, length)
+    r2, r3, r1 = [canvas.lying_resistor(body_x, r_ring[1] + RING + 0.3 + k * pitch, strip, length)
                   for k, length in enumerate((44.0, 42.0, 15.0))]
     # One implant covers all three, because the shorter strips' own would leave a step narrower than rpm's width.
     for layer in ("rpm", "psdm", "npc"):
@@ -333,12 +305,12 @@ def build(path):
 
     # VSS, through the resistors' ring on the rail
     box("met2", 0.0, 0.0, width, 1.0)
-    strap(r_ring, r_ring[1] + 0.205)
+    canvas.strap(r_ring, r_ring[1] + 0.205)
     tie(*channels["n", "strip"][0]["VSS"], n_ring[1], n_strip_y["VSS"])
 
     # VDD, through the pmos ring under the rail
     box("met2", 0.0, height - 1.0, width, height)
-    strap(p_ring, p_ring[3] - 0.205)
+    canvas.strap(p_ring, p_ring[3] - 0.205)
     tie(*channels["p", "strip"][0]["VDD"], p_ring[1], p_strip_y["VDD"])
 
     # columns and ports

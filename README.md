@@ -33,70 +33,101 @@ The table follows doc/datasheet.rst, which gives every figure with its
 command. The figures come from `signoff run` in CI over the corners tt (1.8 V,
 27 C), ss (1.62 V, -40 C, resistors and MIM high) and ff (1.98 V, 85 C,
 resistors and MIM low), except the noise, which is a `signoff sim` run of the
-noise bench. "Extracted" is the whole circuit with the drawn core extracted
-and the other blocks as schematics, "model" is the real-number model with its
-parameters from block runs at the same corner, and "routed" is the controller
-after the OpenROAD flow.
+noise bench. Every analog block is drawn, and every row on transistors runs
+on Magic's extraction:
 
-| Quantity | Limit | tt | Worst | Source | Bench |
+| View | Meaning |
+|---|---|
+| macro | the whole converter as the extracted macro (every block and the top-level wiring), with the controller's routed decision path as kit cells |
+| bias, core, comparator, phases | that block's own extraction, with its next stage as the bench gives it |
+| core loads | the loop's open copy of the core, built from its cells and carrying the core's extracted wiring |
+| model | the real-number model, with its parameters from block runs on the extracted blocks at the same corner |
+| routed | the controller after the OpenROAD flow |
+
+| Quantity | Limit | tt | Worst | View | Bench |
 |---|---|---|---|---|---|
-| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | 0.054% | 0.057% (ss) | extracted | ratio |
-| Supply current at 8 uA | 500 uA at tt | 309 uA | 463 uA (ff) | extracted | ratio |
-| Offset at 85 C, 6 mismatch samples | 5 nA (stretch 1 nA) |  | -0.025 to -0.015 nA | extracted | offset |
-| Integrator loop gain at DC | 60 dB | 79.3 dB | 72.1 dB (ss, OUT at 1.4 V) | extracted loads | loop |
-| Phase margin, packet on and off | 55 deg | 78.4 deg | 71.6 deg (ff) | extracted loads | loop |
-| Bias start-up error at 30 us | 2% | 0.0015% | 0.0023% (ss) | schematic | startup |
-| INL in % of 10 uA, 10 nA to 10 uA | 0.1% (stretch 0.03%) | 0.020% | 0.022% (ss) | model | linearity |
-| Model against transistors on the ratio | 0.5% | 0.0026% | 0.0032% (ff) | model, extracted | ratio |
-| Model's ratio error less the transistors' | 0.01 points (project) | 0.0026 | 0.0032 (ff) | model, extracted | ratio |
+| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | 0.054% | 0.056% (ss) | macro | ratio |
+| Supply current at 8 uA | 500 uA at tt | 311 uA | 462 uA (ff) | macro | ratio |
+| Offset at 85 C, 6 mismatch samples | 5 nA (stretch 1 nA) |  | -0.024 to 0.040 nA | macro | offset |
+| Integrator loop gain at DC | 60 dB | 79.3 dB | 72.0 dB (ss, OUT at 1.4 V) | core loads | loop |
+| Phase margin, packet on and off | 55 deg | 78.4 deg | 71.6 deg (ff) | core loads | loop |
+| Bias start-up error at 30 us | 2% | 0.0016% | 0.0024% (ss) | bias | startup |
+| INL in % of 10 uA, 10 nA to 10 uA | 0.1% (stretch 0.03%) | 0.019% | 0.020% (ss) | model | linearity |
+| Model against transistors on the ratio | 0.5% | 0.0030% | 0.0034% (ff) | model, macro | ratio |
+| Model's ratio error less the transistors' | 0.01 points (project) | 0.0030 | 0.0034 (ff) | model, macro | ratio |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  | Icarus | logic |
-| Controller setup slack, 5% derate | 0 ns |  | 2.12 ns slow, 2.82 ns fast | routed | flow |
-| Controller hold slack, 5% derate | 0 ns |  | 0.140 ns slow, 0.107 ns fast | routed | flow |
+| Controller setup slack, 5% derate | 0 ns |  | 0.600 ns slow, 1.772 ns fast | routed | flow |
+| Controller hold slack, 5% derate | 0 ns |  | 0.277 ns slow, 0.161 ns fast | routed | flow |
 | Detailed-route violations | 0 | 0 |  | routed | flow |
-| Bias error 20 us after a supply dip | 2% (project) | 0.0002% | 0.0002% (ss) | schematic | rearm |
-| CLK fall to D, routed decision path | 3 ns (project) | 0.97 ns | 1.57 ns (ss) | schematic, routed path | fire_timing |
-| D settled before P2 moves | 1 ns (project) | 4.18 ns | 3.47 ns (ff) | schematic, routed path | fire_timing |
-| Decisions against OUT beyond 2 mV | 0 (project) | 0 | 0 | extracted | ratio |
-| Packet growth, 10 uA against 10 nA | 0.1% (project) | 0.075% | 0.080% (ss) | extracted | core |
-| Packet kick at SUM, 10 uA | 56 mV (plan, missed) | 91 mV | 102 mV (ff) | extracted | core |
+| Bias error 20 us after a supply dip | 2% (project) | 0.0002% | 0.0003% (ss) | bias | rearm |
+| CLK fall to D, routed decision path | 3 ns (project) | 1.07 ns | 1.74 ns (ss) | macro, kit cells as SPICE | ratio |
+| D settled before P2 moves | 1 ns (project) | 5.04 ns | 4.05 ns (ff) | macro, kit cells as SPICE | ratio |
+| Decisions against OUT beyond 2 mV | 0 (project) | 0 | 0 | macro | ratio |
+| Packet growth, 10 uA against 10 nA | 0.1% (project) | 0.075% | 0.080% (ss) | core | core |
+| Bias start-up error, drawn bias alone | 2% (project) | 0.0016% | 0.0025% (ss) | bias | startup (lakelight_bias.toml) |
+| Comparator decision errors at 0.2 mV, soft source | 0 (project) | 0 | 0 | comparator | comparator (lakelight_comparator.toml) |
+| Non-overlap of the phases, 100 fF loads | 2 ns (project) | 7.75 ns | 7.30 ns (ss) | phases | phases (lakelight_phases.toml) |
+| 8:1 ratio error over 30 cycles | 1% (project) | 0.078% | 0.078% (tt) | macro | macro (lakelight_macro.toml) |
+| CLK fall to D with extracted kit cells | 3 ns (project) | 1.38 ns | 2.33 ns (ss) | macro | macro (lakelight_macro.toml) |
+| D settled before P2 moves, extracted kit cells | 1 ns (project) | 4.73 ns | 3.83 ns (ff) | macro | macro (lakelight_macro.toml) |
+| Packet kick at SUM, 10 uA | 56 mV (plan, missed) | 91 mV | 102 mV (ff) | core | core |
 | Noise in a window at 10 uA | none | 0.046 counts rms | 0.053 counts rms (ff) | .noise estimate | noise |
-| Core DRC and LVS | no error, match | pass |  | layout | lakelight_core.toml |
+| DRC (KLayout and Magic), LVS | no error, match | pass |  | every drawn block and the macro | every configuration |
+| LEF abstract of the macro | signoff's lef check | pass |  | macro | lakelight_macro.toml |
 
 The real-number model agrees with the extracted transistors on the 8:1 ratio
-error within 0.0011 to 0.0032 points. Its packet carries SUM's lag behind the
+error within 0.0014 to 0.0034 points. Its packet carries SUM's lag behind the
 ramp, (I_pd/Cint)/wt, and the charge that plate A's 22 fF of coupling to OUT
-picks up while OUT ramps, which the extraction found. In a 100 uA burst of 8
-or 12 cycles on 1 uA, the whole circuit counted 46 and 49 packets and the
-model 46 and 50 (doc/crossings.rst).
+picks up while OUT ramps, which the extraction found. The decision path's
+kit cells are simulated from the kit's SPICE netlist in the converter's
+configuration and from their extracted layout in the macro's, which makes
+the path about 0.6 ns slower at ss, so the macro's configuration holds the
+fire timing to the same limits (doc/failures.rst).
 
-The last two CI runs (`.ci/run` in a fresh clone with an empty HOME, on 8
-cores) passed in 21.2 and 23.7 minutes. In the second, the rows took 15.8
-minutes and the planted faults 6.5.
+The last CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
+passed in 16.5 minutes. The converter's configuration took 12.5 minutes of it
+(rows 8.6 minutes, planted faults 4.0), and the builds, the five
+configurations of kind analog and pytest the rest.
 
 ## Use
 
 On a fresh machine these two commands do all the set-up:
 
     make demo    # the whole circuit at tt: count, residue and reading at 8 uA and 1 uA, and their ratio
-    make test    # build from source, signoff run on both configurations, pytest, then print signoff/pending
+    make test    # build from source, signoff run on every configuration, pytest, then print signoff/pending
 
-`make layout` draws the core into build/layout/lakelight_core.gds, and `make
-extract` extracts it with Magic through `signoff extract` and merges each
-device's fingers for the transient benches. `make plots` runs the benches
-behind the datasheet's curves and writes the PNGs in plots/. `make crossings`
-runs the block benches at the crossings of the specification's ranges and the
-whole-circuit cases of doc/crossings.rst, outside CI.
+`make layout` draws every block and assembles the macro under build/layout/,
+`make extract` extracts each of them with Magic through `signoff extract` and
+merges each device's fingers for the transient benches, and `make lef` writes
+the macro's abstract build/lef/lakelight.lef with Magic. `make coupling`
+prints the top-level coupling of every switching line into IN and OUT from
+the extractions, and `make compare` runs the 8:1 ratio on the extracted macro
+beside the core-only converter at the three corners. `make plots` runs the
+benches behind the datasheet's curves and writes the PNGs in plots/. `make
+crossings` runs the block benches at the crossings of the specification's
+ranges and the whole-circuit cases of doc/crossings.rst. compare, coupling
+and crossings are not part of CI, and their results are recorded in the
+datasheet.
 
 The project needs `signoff`, the sign-off command installed on these machines,
 with ngspice, Magic, Netgen and KLayout for DRC, LVS and extraction, Icarus
 Verilog for the controller's benches and the model, OpenROAD with
 OpenROAD-flow-scripts under `FLOW_HOME` for the controller's flow, the sky130A
 PDK under `PDK_ROOT`, and Python 3 with NumPy, matplotlib, the klayout module
-and pytest. `make test` runs `signoff run` on signoff/lakelight_core.toml (the
-drawn core: DRC, LVS, extraction and the packet_growth row) and on
-signoff/lakelight.toml (every row of the specification, the project's own rows
-and the planted faults). Only a last line of SIGNOFF PASS is signed off. While
-rows stand in signoff/pending the verdict is SIGNOFF OPEN.
+and pytest. `make test` runs `signoff run` on every configuration in
+signoff/ and then pytest:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| lakelight_core.toml | analog | the drawn core: DRC, LVS, extraction, packet_growth, the planted fault pair_finger_on_vss |
+| lakelight_bias.toml | analog | the drawn bias: DRC, LVS, extraction, bias_startup |
+| lakelight_comparator.toml | analog | the drawn comparator: DRC, LVS, extraction, comparator_errors |
+| lakelight_phases.toml | analog | the drawn phases: DRC, LVS, extraction, nonoverlap |
+| lakelight_macro.toml | analog | the assembled macro: DRC, LVS, extraction, the LEF abstract, macro_ratio, the planted fault fire_dump_crossed |
+| lakelight.toml | models | every row of the specification and the project's own rows on the extracted blocks and macro, the model, the controller, and the other planted faults |
+
+Only a last line of SIGNOFF PASS is signed off. While rows stand in
+signoff/pending the verdict is SIGNOFF OPEN.
 
 ## Conversion controller
 
@@ -110,7 +141,12 @@ rtl/lakelight_controller.sv holds the decision flop and the window counter.
 | fire | out | 1 | D, the decision flop, captured at the falling clock edge |
 | count | out | 16 | packets over the last complete window of 65,536 cycles, saturating at 65,535 |
 | valid | out | 1 | one-cycle strobe when count is loaded, from the second window after reset |
-| overrange | out | 1 | the last window held fire at 1 for more than 16 cycles in a row (the run counted across windows), or its count saturated |
+| overrange | out | 1 | a run of more than 16 fire cycles touched the last window (the run counted across windows), or its count saturated |
+
+A run of fire cycles still open at a window's end counts against that window
+as well, so the window's count, valid and overrange wait until the run ends
+or passes 16 cycles, at most 17 cycles after the boundary. A run that passes
+16 flags every window it touched.
 
 The flop drives fire through its own kit buffer and the counter through
 another, so the load on the fire path does not depend on the counter's
@@ -123,25 +159,27 @@ whole-circuit bench includes.
 
 The SDC bounds clk fall to fire at each library corner. The rows fire_margin
 (D settled at least 1 ns before P2 moves) and fire_delay (at most 3 ns from
-CLK fall to D) judge that path in ngspice. OpenSTA reads the same cells
-longer, so each allowance is scaled by the ratio of the two tools' delays on
-the routed path itself (flow/README.md has the commands):
+CLK fall to D) judge that path in ngspice. OpenSTA reads the path
+differently, so each allowance is scaled by the ratio of the two tools'
+delays on the routed path itself, timed in ngspice on the extracted macro
+with the kit's cells extracted from their layout (the macro bench;
+flow/README.md has the commands):
 
 | | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| t_fire_ns in ngspice, routed path | 1.574 ns | 0.712 ns |
-| p2_margin_ns in ngspice | 6.043 ns | 3.471 ns |
-| fire path in OpenSTA before the derate | 2.486 ns | 0.894 ns |
-| ratio, OpenSTA to ngspice | 1.579 | 1.256 |
-| allowed by fire_margin, t_fire + margin - 1 ns, in OpenSTA | 10.45 ns | 4.00 ns |
-| allowed by fire_delay, 3 ns, in OpenSTA | 4.74 ns | 3.77 ns |
-| bound in the SDC | 4.73 ns | 3.76 ns |
+| CLK fall to D in ngspice, routed path | 2.325 ns | 1.002 ns |
+| D settled before P2 moves, in ngspice | 6.640 ns | 3.834 ns |
+| fire path in OpenSTA before the derate | 2.562 ns | 0.922 ns |
+| ratio, OpenSTA to ngspice | 1.102 | 0.920 |
+| allowed by fire_margin, delay + margin - 1 ns, in OpenSTA | 8.78 ns | 3.53 ns |
+| allowed by fire_delay, 3 ns, in OpenSTA | 3.31 ns | 2.76 ns |
+| bound in the SDC | 3.29 ns | 2.74 ns |
 
 fire_delay is the tighter row at both corners and sets the bound, rounded
-down. An earlier bound scaled by the ratio of the stand-in path
-(benches/decision_path_standin.spice: 1.675 at ss and 1.312 at ff) would have
-let the routed path reach 3.03 ns in ngspice at ss (doc/design_review.rst,
-MR1).
+down from a run of the macro before its blocks were final. Two earlier
+conversions would have let a routed path through with too much delay: the
+stand-in path's ratio (doc/design_review.rst, MR1), and the fire_timing
+bench's, whose kit cells carry no wiring (doc/failures.rst).
 
 ## Layout of the repository
 
@@ -149,28 +187,74 @@ MR1).
 |---|---|
 | spice/ | one hand-written subcircuit a block: bias, OTA, DAC, core, comparator, phases, top level |
 | benches/ | ngspice testbenches, the model's block decks, the controller's Icarus benches, and the routed decision path |
-| layout/ | the klayout.db script that draws the core, and the merge of the extracted fingers |
+| layout/ | one klayout.db script a drawn block, the script that assembles the macro, their shared device-drawing module, the LEF script, and the merge of the extracted fingers |
 | rtl/ | the conversion controller |
 | model/ | the real-number model and its runner |
 | flow/ | the controller's OpenROAD flow configuration, SDC and timing scripts |
 | lakelight/ | the residue-corrected measurement, the command benches, the model's block runs and the demo |
-| design/ | gm/ID tables, the plot scripts, and the configurations of the crossing runs |
-| signoff/ | the two configurations, the locked limits, and the pending list |
+| design/ | gm/ID tables, the plot scripts, the coupling and comparison scripts, and the configurations of the crossing and comparison runs |
+| signoff/ | the six configurations, the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs, and planted faults |
 | doc/ | datasheet, design review, design failures, crossings |
 
 ## Blocks
 
-| Cell | Ports | Content |
-|---|---|---|
-| lakelight_bias | VDD VSS VBP | beta multiplier with a poly resistor; a pfet W=4 L=1 at VBP carries 5.03 uA at tt. Its start-up injector turns on whenever a copy of the NMOS diode's current falls below that of a weak PMOS stack, so it re-arms after any supply dip; the stack draws 56 nA at tt (schematic, `signoff sim ... startup` and `rearm`) |
-| lakelight_ota | VDD VSS INP INN OUT VBP | two-stage Miller OTA, ground-sensing pfet pair sized at gm/ID 15 from the tables of design/gmid.py, 280 uA at tt (schematic, `signoff sim ... ota`) |
-| lakelight_dac | VDD VSS VREF SUM P1 P1B FIRE FIREB DUMP | Cref as two 1.25 pF MIM units, S_ref, the S_fire T-switch with its clamp, S_dump |
-| lakelight_core | VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP | OTA, DAC and Cint (32 MIM units); drawn by layout/lakelight_core.py |
-| lakelight_comparator | VDD VSS INP INN CLK Q | StrongARM with kickback cancellation and a NAND SR latch |
-| lakelight_phases | VDD VSS CLK D P1 P1B FIRE FIREB DUMP | clock buffer, non-overlapping phases with poly RC delays, D gating, switch drivers |
-| lakelight | VDD VSS VREF IN CLK DEC D | top level; DEC is the comparator's decision, D the controller's flopped decision |
-| lakelight_controller | clk rst_n decision fire count valid overrange | decision flop, reset synchroniser and window counter; synthesised and routed |
+| Cell | Ports | Content | Drawn |
+|---|---|---|---|
+| lakelight_bias | VDD VSS VBP | beta multiplier with a poly resistor; a pfet W=4 L=1 at VBP carries 5.03 uA at tt. Its start-up injector turns on whenever a copy of the NMOS diode's current falls below that of a weak PMOS stack, so it re-arms after any supply dip; the stack draws 56 nA at tt (schematic, before the bias was drawn) | layout/lakelight_bias.py, 36.32 um x 35.9 um, 1,304 um2 |
+| lakelight_ota | VDD VSS INP INN OUT VBP | two-stage Miller OTA, ground-sensing pfet pair sized at gm/ID 15 from the tables of design/gmid.py, 280 uA at tt (schematic, `signoff sim ... ota`) | in the core |
+| lakelight_dac | VDD VSS VREF SUM P1 P1B FIRE FIREB DUMP | Cref as two 1.25 pF MIM units, S_ref, the S_fire T-switch with its clamp, S_dump | in the core |
+| lakelight_core | VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP | OTA, DAC and Cint (32 MIM units) | layout/lakelight_core.py, 162.5 um x 230.25 um, 37,416 um2 |
+| lakelight_comparator | VDD VSS INP INN CLK Q | StrongARM with kickback cancellation and a NAND SR latch | layout/lakelight_comparator.py, 42.7 um x 43.5 um, 1,858 um2 |
+| lakelight_phases | VDD VSS CLK D P1 P1B FIRE FIREB DUMP | clock buffer, non-overlapping phases with poly RC delays, D gating, switch drivers | layout/lakelight_phases.py, 52.02 um x 28.26 um, 1,470 um2 |
+| lakelight | VDD VSS VREF IN CLK DEC D | top level; DEC is the comparator's decision, D the controller's flopped decision | layout/lakelight.py, 175.5 um x 298.35 um, 52,360 um2 |
+| lakelight_controller | clk rst_n decision fire count valid overrange | decision flop, reset synchroniser and window counter | synthesised and routed, 95.5 um x 95.5 um |
+
+The areas are the figures CELL.area_um2 of `signoff run` on each block's
+configuration.
+
+## The drawn macro
+
+![Layout of the lakelight macro](plots/lakelight_layout.png)
+
+A user places Lakelight as a hard macro. The core sits at the top, and the
+bias, the comparator and the phases stand in a row under it, each drawn by
+its own klayout.db script with the devices of layout/devices.py and placed by
+layout/lakelight.py, which draws the top-level nets as straight wires. IN
+runs from the bottom edge straight up into the core's SUM column, between
+two VSS lines on met3 and over a VSS strip on met2, with the bias and the
+comparator on its left and the phases on its right. VREF and CLK cross it on
+met1 under the VSS strip. OUT runs from the core's output rail straight down
+to the comparator, and the phase lines run in a channel on the right. VDD
+and VSS are two met4 rings, VSS outside, with straps into every block. Every
+pin is on the bottom edge:
+
+| Pin | Direction | Metal | x of its centre |
+|---|---|---|---|
+| VSS | supply | met4 (outer ring) | 12.28 to 27.5 um |
+| VDD | supply | met4 (inner ring, through a gap in the outer) | 28.5 to 32.5 um |
+| CLK | in | met3, 0.6 um | 59.49 um |
+| DEC | out | met3, 0.6 um | 90.44 um |
+| VREF | in | met3, 0.6 um | 93.54 um |
+| IN | in | met3, 0.6 um | 104.26 um |
+| D | in | met3, 0.6 um | 121.76 um |
+
+`make lef` writes the abstract build/lef/lakelight.lef from the GDS with
+Magic, and signoff's lef check holds it to the layout.
+
+| Budget of the macro | Limit (plan) | Figure | Source |
+|---|---|---|---|
+| Area | 0.06 mm2 | 0.0524 mm2 | layout |
+| Coupling of each top-level switching line (CLK, P1, P1B, FIRE, FIREB, DUMP, DEC, D) to IN and to OUT | under 1 fF | at most 0.0005 fF (FIREB to IN) | extracted macro less the blocks' own extractions, `make coupling` |
+| 8:1 ratio error against the core-only converter | 0.01 points at each corner | +0.00005 (tt), +0.00193 (ss), -0.00176 (ff) points | extracted macro and extracted core, `make compare` |
+
+Each row of the specification that runs on transistors runs on extracted
+layout. The whole-circuit rows (ratio, supply, offset, model agreement,
+decisions, fire timing) run on the extracted macro, the start-up and re-arm
+rows on the extracted bias, and the loop on an open copy of the core carrying
+its extracted wiring. Every extraction is simulated with each device's
+fingers merged (layout/merge_fingers.py), while each block's own
+configuration judges Magic's netlist as it is.
 
 ## The drawn core
 
@@ -198,9 +282,11 @@ every wiring capacitance, and signoff matches the merged netlist to the
 schematic. The core's own configuration judges Magic's netlist as it is.
 
 The planted layout fault (tests/faults/pair_finger_on_vss.patch) puts the gate
-of one input-pair finger on VSS, the other input, and must fail LVS. The
-other planted faults are a second-stage nmos of the OTA drawn at the kit's
-shortest length (it moves the model's A0 and fails loop_gain at ff), the model
-without its tracking term (it fails model_error), the bias without its
-start-up (it fails startup), and a run limit compared with >= in the
+of one input-pair finger on VSS, the other input, and must fail LVS. In the
+macro, tests/faults/fire_dump_crossed.patch crosses FIRE and DUMP where they
+enter the core and must fail the macro's LVS. The other planted faults are a
+second-stage nmos of the OTA drawn at the kit's shortest length (it moves the
+model's A0 and fails loop_gain at ff), the model without its tracking term
+(it fails model_error), the bias without its start-up, in the schematic and
+the layout alike (it fails startup), and a run limit compared with >= in the
 controller (it fails logic_failures).

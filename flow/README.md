@@ -66,42 +66,38 @@ register in step with the falling edge.
 
 ## Bound on clk fall to fire
 
-The whole-circuit bench fire_timing measures, in ngspice, the delay from CLK
-falling at the clock pin to D at the D pin (t_fire_ns) and how long D has
-settled before FIREB or DUMP first moves (p2_margin_ns). Two rows bear on the
-delay. fire_margin needs at least 1 ns of margin, so the delay may grow by the
-margin less 1 ns, and fire_delay holds it to 3 ns. OpenSTA reads the same
-cells longer than ngspice, so each allowance is scaled by the ratio of the two
-tools' delays on the same path before it goes into the SDC.
-
-The first routing took its ratio from the stand-in path
-(benches/decision_path_standin.spice), timed in OpenSTA by flow/standin.tcl with
-the same loads and a 1 ns clock transition. The routed path has another cell
-mix and reads a lower ratio, so the bound now comes from the routed path
-itself: the fire path's delay before the derate from the flow bench
-(fire_path_slow_ns, fire_path_fast_ns) against t_fire_ns of fire_timing, which
-includes the routed path.
+The macro bench (signoff/lakelight_macro.toml) measures, in ngspice on the
+extracted macro in conversion, the delay from CLK falling at the clock pin to
+D at the D pin (clk_fall_to_d_ns) and how long D has settled before FIREB or
+DUMP first moves (p2_margin_ns), through the routed decision path with the
+kit's cells extracted from their layout, as OpenSTA's Liberty is. Two rows
+bear on the delay. fire_margin needs at least 1 ns of margin, so the delay
+may grow by the margin less 1 ns, and fire_delay holds it to 3 ns. OpenSTA
+reads the path differently from ngspice, so each allowance is scaled by the
+ratio of the two tools' delays on the same path before it goes into the SDC.
 
     signoff sim signoff/lakelight.toml flow --corner tt
-    signoff sim signoff/lakelight.toml fire_timing --corner ss,ff
-    sta -no_init -exit flow/standin.tcl
+    signoff sim signoff/lakelight_macro.toml macro --corner ss,ff
 
 | | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| stand-in path: t_fire_ns, ngspice | 1.269 | 0.540 |
-| stand-in path: delay in OpenSTA | 2.126 ns | 0.708 ns |
-| stand-in ratio, OpenSTA / ngspice | 1.675 | 1.312 |
-| routed path: t_fire_ns, ngspice | 1.682 | 0.756 |
-| routed path: p2_margin_ns, ngspice | 5.936 | 3.427 |
-| routed path: fire path in OpenSTA, no derate | 2.584 ns | 0.927 ns |
-| routed ratio, OpenSTA / ngspice | 1.536 | 1.226 |
-| allowed by fire_margin, OpenSTA | 10.17 ns | 3.90 ns |
-| allowed by fire_delay (3 ns), OpenSTA | 4.61 ns | 3.68 ns |
-| bound in the SDC | 4.60 ns | 3.67 ns |
+| routed path: clk_fall_to_d_ns, macro bench | 2.325 | 1.002 |
+| routed path: p2_margin_ns, macro bench | 6.640 | 3.834 |
+| routed path: fire path in OpenSTA, no derate | 2.562 ns | 0.922 ns |
+| ratio, OpenSTA / ngspice | 1.102 | 0.920 |
+| allowed by fire_margin, OpenSTA | 8.78 ns | 3.53 ns |
+| allowed by fire_delay (3 ns), OpenSTA | 3.31 ns | 2.76 ns |
+| bound in the SDC | 3.29 ns | 2.74 ns |
 
 fire_delay is the tighter row at both corners, so it sets the bound, rounded
-down. With the stand-in ratio the bounds were 5.02 and 3.93 ns, which would
-have let a routed path reach 3.03 ns in ngspice at ss. Note that the library
+down (the bound was set from a run of the macro before its blocks were final,
+which read 2.352 ns and 1.013 ns, so it is 0.02 ns tighter than the table
+allows). Two earlier conversions would have let a routed path through with
+too much delay. The stand-in path (benches/decision_path_standin.spice,
+ratio 1.675 at ss) gave 5.02 ns, and the fire_timing bench, whose kit cells
+are simulated without their wiring, read 1.682 ns at ss and gave 4.60 ns,
+which would have let a routed path take about 4.2 ns in ngspice with
+extracted cells. Note that the library
 measures slew from 20% to 80%, so OpenSTA's 1 ns edge is slower than the
 bench's 1 ns ramp, and the bench's corners (1.62 V at -40 C, 1.98 V at 85 C)
 differ from the libraries'. The ratio takes up both. The bound is a
@@ -117,12 +113,12 @@ Figures of `signoff sim signoff/lakelight.toml flow --corner tt`, with the
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack | 1.887 ns | 2.697 ns |
-| hold slack | 0.238 ns | 0.150 ns |
-| fire bound slack | 1.887 ns | 2.697 ns |
-| fire hold slack | 2.282 ns | 0.827 ns |
+| setup slack | 0.600 ns | 1.772 ns |
+| hold slack | 0.277 ns | 0.161 ns |
+| fire bound slack | 0.600 ns | 1.772 ns |
+| fire hold slack | 2.273 ns | 0.824 ns |
 | recovery slack | 81.28 ns | 80.53 ns |
-| removal slack | 0.238 ns | 0.150 ns |
+| removal slack | 0.277 ns | 0.162 ns |
 
 The detailed router ends with no violation. The die is 95.5 um x 95.5 um and holds
 77 flip-flops. The worst hold slack at both corners is the removal check from
