@@ -37,7 +37,7 @@ def conversion(target):
         axes[1, column].set_xlabel("cycle")
     axes[0, 0].set_ylabel("OUT (V)")
     axes[1, 0].set_ylabel("D (V)")
-    figure.suptitle("Conversion at tt, extracted core (signoff sim ratio --corner tt)", fontsize=9)
+    figure.suptitle("Conversion at tt, extracted macro (signoff sim ratio --corner tt)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
@@ -86,7 +86,7 @@ def startup(target):
     axes.set_xlim(0, 60)
     axes.set_xlabel("time (us), supply ramp 0 to 1.8 V over the first 10 us")
     axes.set_ylabel("bias supply current (uA)")
-    axes.set_title("Bias start-up at tt, schematic with the ota as load (signoff sim startup)", fontsize=9)
+    axes.set_title("Bias start-up at tt, extracted bias with the ota as load (signoff sim startup)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

@@ -119,6 +119,73 @@ the four crossings is given with the crossing where it occurs.
 The kick misses the plan's budget at every crossing, as it does at the three
 corners. doc/failures.rst gives the reason and why it is left as it is.
 
+Drawn blocks
+------------
+
+Once the bias, the comparator and the phases were drawn, their benches and
+the loop were run again at the four crossings on the extracted blocks by
+``signoff sim design/crossings.toml startup rearm loop comparator phases
+--corner ss_cold_rc_typical,ff_hot_low_supply,ss_rc_low,ff_rc_high``.
+fire_timing and the core bench were not run again; the fire timing is judged
+on the extracted macro at the three sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst at the crossings
+     - Where
+   * - Loop gain with OUT at 1.4 V (``loop``)
+     - at least 60 dB
+     - 54.5 dB, missed
+     - ff_hot_low_supply
+   * - Loop gain with OUT at 0.6 and 1.0 V (``loop``)
+     - at least 60 dB
+     - 67.8 dB
+     - ss_rc_low
+   * - Phase margin, packet on and off (``loop``)
+     - at least 55 deg
+     - 69.6 deg
+     - ss_rc_low
+   * - Cint x wt (``loop``)
+     - at least 10 mS (plan)
+     - 13.3 mS
+     - ff_rc_high
+   * - Start-up error at 30 us, extracted bias (``startup``)
+     - at most 2%
+     - 0.0024%
+     - ss_cold_rc_typical
+   * - Re-arm error after a dip, extracted bias (``rearm``)
+     - at most 2%
+     - 0.00024%
+     - ss_cold_rc_typical
+   * - Comparator wrong decisions at 0.2 mV, extracted (``comparator``)
+     - none
+     - 0
+     - every crossing
+   * - Comparator delay after CLK rises, extracted (``comparator``)
+     - none
+     - 6.38 ns
+     - ss_cold_rc_typical and ss_rc_low
+   * - Non-overlap, extracted phases (``phases``)
+     - at least 2 ns
+     - 5.8 ns
+     - ss_rc_low
+   * - Shortest phase, extracted phases (``phases``)
+     - none
+     - 84.8 ns
+     - ff_rc_high
+
+The loop gain with OUT at the top of its used range misses 60 dB at ff with
+the low supply and 85 C. The first crossing runs above read 72.2 dB there,
+because the loop deck then ran every corner at 1.8 V (doc/failures.rst), so
+this case was never met at 1.62 V. With OUT at 1.4 V the second stage's PMOS
+source has 0.22 V left and falls out of saturation. In conversion OUT stays
+within about 70 mV of VREF, where the gain at the same crossing is 75.2 dB.
+The case stands in signoff/pending (crossing_loop_gain) until the OTA is
+redesigned for the two-channel supply budget.
+
 Late decision at the fast corner
 --------------------------------
 

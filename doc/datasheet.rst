@@ -378,7 +378,7 @@ Curves
 
 .. figure:: ../plots/conversion_tt.png
 
-   OUT and D over 30 cycles at 1 uA and 8 uA at tt (extracted core, ``make
+   OUT and D over 30 cycles at 1 uA and 8 uA at tt (extracted macro, ``make
    demo``).
 
 .. figure:: ../plots/loop_tt.png
@@ -389,8 +389,8 @@ Curves
 
 .. figure:: ../plots/startup_tt.png
 
-   Bias current after a 10 us supply ramp at tt (schematic, ``signoff sim
-   signoff/lakelight.toml startup --corner tt``).
+   Bias current after a 10 us supply ramp at tt (extracted bias with the OTA
+   as load, ``signoff sim signoff/lakelight.toml startup --corner tt``).
 
 ``make plots`` runs these benches and writes the PNGs.
 
@@ -829,3 +829,11 @@ Limitations
   operating point and not the reading (doc/failures.rst).
 * The model's SUM has no clamp above VSS. It is reached only when fire is
   forced high with no light.
+* At the crossing of ff transistors with 1.62 V and 85 C (outside the three
+  sign-off corners), the integrator's gain with OUT at 1.4 V is 54.5 dB,
+  under the 60 dB of the loop row, because the second stage's PMOS source
+  leaves saturation. In conversion OUT stays near 1.0 V, where the gain there
+  is 75.2 dB (doc/crossings.rst, signoff/pending).
+* The drawn comparator decides in up to 6.4 ns after CLK rises at ss, and at
+  ss an added input offset of -0.15 mV makes a decision error at the 0.2 mV
+  steps of its bench, as on the schematic (doc/failures.rst).

@@ -105,6 +105,14 @@ The packet kick at SUM is over its budget
    about 0.02 points higher. The 22 fF from plate A to OUT is the likely
    cause, but no run has isolated it.
 
+The loop gain at the top of OUT's range missed 60 dB at a crossing
+   With the loop deck taking each corner's supply, the crossing of ff
+   transistors with 1.62 V and 85 C reads 54.5 dB with OUT at 1.4 V, where
+   the second stage's PMOS source has 0.22 V left. The first crossing runs
+   had read 72.2 dB because the deck ran at 1.8 V. It is not mended: the OTA
+   is to be redesigned for the supply budget of the two-channel converter,
+   and the case stands in signoff/pending until then.
+
 Comparator and phases
 ---------------------
 
@@ -376,7 +384,7 @@ The decision path is slower in the macro's configuration than in fire_timing
    configuration (kind models) simulates them from the kit's SPICE netlist
    without it. Through the routed decision path, CLK fall to D reads 2.33 ns
    at ss on the extracted macro in its own configuration (macro bench),
-   against 1.74 ns in the converter's ratio runs and 1.68 ns in fire_timing,
+   against 1.74 ns in the converter's ratio runs and 1.73 ns in fire_timing,
    which both use the bare cells. The SDC bound first scaled from
    fire_timing (4.60 ns at ss) would have let a routed path that meets it
    take about 4.2 ns with extracted cells, over fire_delay. The bound is now

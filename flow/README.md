@@ -95,7 +95,8 @@ which read 2.352 ns and 1.013 ns, so it is 0.02 ns tighter than the table
 allows). Two earlier conversions would have let a routed path through with
 too much delay. The stand-in path (benches/decision_path_standin.spice,
 ratio 1.675 at ss) gave 5.02 ns, and the fire_timing bench, whose kit cells
-are simulated without their wiring, read 1.682 ns at ss and gave 4.60 ns,
+are simulated without their wiring, read 1.682 ns at ss (with the comparator
+and phases still schematics) and gave 4.60 ns,
 which would have let a routed path take about 4.2 ns in ngspice with
 extracted cells. Note that the library
 measures slew from 20% to 80%, so OpenSTA's 1 ns edge is slower than the
@@ -143,10 +144,12 @@ writes the file again from its own run and prints decision_path_changed,
 which the row routed_path_current holds at 0, so the committed file is the
 one that the flow routes.
 
-fire_timing with the routed path (`signoff sim signoff/lakelight.toml fire_timing --corner tt,ss,ff`):
+fire_timing with the routed path, the extracted comparator and phases, and the
+kit's cells from their SPICE netlist (`signoff sim signoff/lakelight.toml
+fire_timing --corner tt,ss,ff`):
 
 | Corner | t_fire_ns | p2_margin_ns |
 |---|---|---|
-| ss | 1.682 | 5.936 |
-| tt | 1.029 | 4.123 |
-| ff | 0.756 | 3.427 |
+| ss | 1.734 | 7.775 |
+| tt | 1.062 | 5.462 |
+| ff | 0.786 | 4.359 |
