@@ -465,6 +465,6 @@ stand in signoff/pending until it is.
        runs), the macro's configuration holds one short row, the comparison
        with the core-only figures is a recorded make target, every extracted
        block's fingers are merged, and one dual run is timed first.
-     - CI's wall time in a fresh clone, recorded in the README (16.5
-       minutes with the drawn macro and its configuration). The dual's runs
+     - CI's wall time in a fresh clone, recorded in the README (16.5 and
+       16.9 minutes with the drawn macro and its configuration). The dual's runs
        are not built yet.
