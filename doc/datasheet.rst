@@ -402,8 +402,8 @@ it by Cref VREF/Cint (64.3 mV with the extracted capacitors). The comparator
 fires a packet whenever OUT is above VREF at the rising edge, so OUT stays
 within about 70 mV of VREF over the whole range and the OTA's output stage
 works at one point. The count of a window is I_pd T 65,536 / Q_pkt, about
-4,870 counts per uA at tt (48,728 at 10 uA in the model). Note that the
-extracted Cref and Cint are both about 4% above the kit's device values,
+4,870 counts per uA at tt (48,730 at 10 uA in the model, linearity bench in
+CI). Note that the extracted Cref and Cint are both about 4% above the kit's device values,
 because Magic counts the coupling of met4 over met3 once more over each MIM
 (doc/failures.rst). That moves the count's gain in simulation, not its
 linearity.
@@ -443,7 +443,7 @@ operating point with SUM held at VSS, the slew rate from a follower step, the
 output swing from an open-loop sweep, the clamp from the core with 100 uA in,
 and C_ao from the extracted netlist.
 
-.. list-table:: Model parameters from the block runs of the ratio bench (extracted core, ``signoff run``)
+.. list-table:: Model parameters from the block runs of the ratio bench (extracted blocks, ``signoff run`` in CI)
    :header-rows: 1
 
    * - Parameter
@@ -464,8 +464,8 @@ and C_ao from the extracted netlist.
      - 78.0 dB
    * - wt
      - 450 rad/us
-     - 338 rad/us
-     - 632 rad/us
+     - 342 rad/us
+     - 627 rad/us
    * - V_os of the OTA
      - -0.015 mV
      - -0.011 mV
@@ -473,15 +473,15 @@ and C_ao from the extracted netlist.
    * - V_os of the comparator
      - -0.12 mV
      - -0.12 mV
-     - +0.13 mV
+     - -0.12 mV
    * - I_leak into SUM
      - under 1 fA
      - under 1 fA
      - under 1 fA
    * - Slew rate of OUT
      - 37.4 V/us
-     - 24.3 V/us
-     - 56.9 V/us
+     - 24.6 V/us
+     - 56.4 V/us
    * - OUT swing
      - 0.018 to 1.800 V
      - 0.008 to 1.620 V
@@ -495,13 +495,13 @@ and C_ao from the extracted netlist.
      - 21.9 fF
      - 21.9 fF
    * - T_ramp, S_ref open to S_fire open
-     - 99.9 ns
      - 99.8 ns
-     - 100.0 ns
+     - 99.6 ns
+     - 99.9 ns
    * - P2 settling time, FIRE high
-     - 88.6 ns
-     - 87.2 ns
-     - 89.7 ns
+     - 86.8 ns
+     - 84.8 ns
+     - 88.4 ns
 
 The model is held to the transistors on the 8 uA to 1 uA ratio (row
 model_agreement, 0.5%) and on the ratio's error (project row model_error,
@@ -509,7 +509,7 @@ model_agreement, 0.5%) and on the ratio's error (project row model_error,
 lacks the tracking term. The planted fault tests/faults/model_without_tracking.patch
 drops the term and must fail model_error.
 
-.. list-table:: The model beside the transistors, 8 uA and 1 uA over 250 cycles (``signoff run``, ratio bench)
+.. list-table:: The model beside the extracted macro, 8 uA and 1 uA over 250 cycles (``signoff run`` in CI, ratio bench)
    :header-rows: 1
 
    * - 
@@ -517,29 +517,29 @@ drops the term and must fail model_error.
      - ss
      - ff
    * - Transistors: ratio error (signed)
-     - -0.0536%
-     - -0.0565%
-     - -0.0503%
+     - -0.0539%
+     - -0.0562%
+     - -0.0507%
    * - Model: ratio error (signed)
-     - -0.0510%
-     - -0.0554%
-     - -0.0471%
+     - -0.0509%
+     - -0.0548%
+     - -0.0474%
    * - model_diff_pct
-     - 0.0026%
-     - 0.0011%
-     - 0.0032%
+     - 0.0030%
+     - 0.0014%
+     - 0.0034%
    * - model_error_diff_points
-     - 0.0026
-     - 0.0011
-     - 0.0032
+     - 0.0030
+     - 0.0014
+     - 0.0034
    * - SUM when S_fire opens at 8 uA, transistors
      - -0.458 mV
-     - -0.524 mV
-     - -0.382 mV
+     - -0.520 mV
+     - -0.385 mV
    * - (I_pd/Cint)/wt at 8 uA, model
      - -0.425 mV
-     - -0.507 mV
-     - -0.340 mV
+     - -0.500 mV
+     - -0.344 mV
 
 Overload
 --------
@@ -589,7 +589,7 @@ Cref when S_fire opens, and kT/C of Cref is added for each of the two switch
 openings. Each packet then carries a random error, and a 65,536-cycle window
 at 10 uA (about 52,400 packets) sums them.
 
-.. list-table:: Noise estimate (``signoff sim signoff/lakelight.toml noise --corner tt,ss,ff``, extracted core with the bias as schematic)
+.. list-table:: Noise estimate (``signoff sim signoff/lakelight.toml noise --corner tt,ss,ff``, run before the bias was drawn: extracted core, bias as schematic)
    :header-rows: 1
 
    * - Corner

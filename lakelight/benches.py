@@ -158,13 +158,17 @@ def print_fire_timing(waves):
     print(f"p2_margin_ns = {np.min(margins) * 1e9:.4g}")
 
 
+def run_pair(currents, cycles):
+    """Two whole-circuit runs at once, by name: each one's waveform, reading and wrong decisions."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    runs = {name: write_deck(folder, name, ipd, cycles) for name, ipd in currents.items()}
+    simulate(runs.values())
+    return [read_run(runs[name][1], cycles) for name in currents]
+
+
 def macro():
     """The 8 uA to 1 uA ratio over a short window, for the drawn macro's own configuration."""
-    folder = Path(environment("SIGNOFF_DIR"))
-    cycles = MACRO_CYCLES
-    runs = {name: write_deck(folder, name, ipd, cycles) for name, ipd in (("high", 8e-6), ("low", 1e-6))}
-    simulate(runs.values())
-    (high_wave, high, high_wrong), (low_wave, low, low_wrong) = (read_run(runs[name][1], cycles) for name in ("high", "low"))
+    (high_wave, high, high_wrong), (low_wave, low, low_wrong) = run_pair({"high": 8e-6, "low": 1e-6}, MACRO_CYCLES)
     print(f"ratio_error_pct = {measure.ratio_error_pct(high, low, 8):.6g}")
     print(f"ratio_8_to_1 = {high.packets / low.packets:.6g}")
     print(f"supply_ua = {mean_between(high_wave, 'supply', *window(high_wave, high)) * 1e6:.6g}")
@@ -230,11 +234,7 @@ def burst():
 
 
 def offset():
-    folder = Path(environment("SIGNOFF_DIR"))
-    cycles = 200
-    runs = {name: write_deck(folder, name, ipd, cycles) for name, ipd in (("low", 100e-9), ("high", 1e-6))}
-    simulate(runs.values())
-    (_, low, low_wrong), (_, high, high_wrong) = (read_run(runs[name][1], cycles) for name in ("low", "high"))
+    (_, low, low_wrong), (_, high, high_wrong) = run_pair({"low": 100e-9, "high": 1e-6}, 200)
     print(f"offset_na = {measure.intercept_na(low, high, 100, 1000):.6g}")
     print(f"wrong_decisions = {high_wrong + low_wrong}")
     print(f"packets_100na = {low.packets:.6g}")

@@ -74,13 +74,14 @@ def build(folder, path):
     core_y = row_y + row_height + channel - core.bottom
     core.place(core_x, core_y + core.bottom)
     sum_x, _ = core.port("IN")
-    vbp_x, core_bottom = core.port("VBP")
+    vbp_x, _ = core.port("VBP")
     core_bottom = core_y + core.bottom
 
     # the bias under VBP, the comparator under the pick-up of OUT, the phases right of IN
     bias.place(vbp_x - bias.ports["VBP"][0] + bias.left, row_y)
     out_x = grid(max(core_x + 55.0, bias.x + bias.left + bias.width + CLEAR + comparator.ports["INP"][0] - comparator.left))
     comparator.place(out_x - comparator.ports["INP"][0] + comparator.left, row_y)
+
     # the phases sit just right of IN's shield, nudged until no pin of theirs meets a core port's line in the channel
     depth = {net: core_bottom - (at + 1) * TRACK for at, net in enumerate(["P1", "P1B", "DUMP", "FIREB", "FIRE", "VREF"])}
     lines = ("P1", "P1B", "DUMP", "FIREB", "FIRE")
@@ -129,6 +130,7 @@ def build(folder, path):
         via(left + 2.6, vdd_y, "met2", "met4")
 
     # IN: one met3 line from the bottom edge into the core's SUM column, VSS on either side and below
+    # the core's SUM column starts 19.7 um above its outline, so the line overlaps it by 0.3 um
     column_bottom = core_bottom + 20.0
     vertical("met3", sum_x, 0.0, column_bottom, 0.6)
     for side in (-1.2, 1.2):
