@@ -84,8 +84,9 @@ configuration and from their extracted layout in the macro's, which makes
 the path about 0.6 ns slower at ss, so the macro's configuration holds the
 fire timing to the same limits (doc/failures.rst).
 
-The last two CI runs (`.ci/run` in a fresh clone with an empty HOME, on 8
-cores) passed in 16.5 and 16.9 minutes. In the second, the converter's
+The last three CI runs (`.ci/run` in a fresh clone with an empty HOME, on 8
+cores) passed in 16.5, 16.9 and 17.4 minutes, with the same figures. In the
+second, the converter's
 configuration took 12.8 minutes (rows 8.7 minutes, planted faults 4.1), and
 the builds, the five configurations of kind analog and pytest the rest.
 
