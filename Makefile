@@ -50,10 +50,19 @@ test: build signoff pytest
 	@cat signoff/pending
 
 # every configuration runs, and the target fails at the end if any of them failed
+# The drawn blocks' configurations run one after another beside the converter's, which takes the longest,
+# and their logs are printed after it.
 signoff:
-	@status=0; \
-	for config in $(BLOCK_CONFIGS) $(MACRO_CONFIG); do signoff run -j $(JOBS) $$config || status=1; done; \
+	@mkdir -p build/logs; rm -f build/logs/signoff_*.log build/logs/signoff_failed; \
+	( for config in $(BLOCK_CONFIGS) $(MACRO_CONFIG); do \
+	    signoff run -j $(JOBS) $$config > build/logs/signoff_$$(basename $$config .toml).log 2>&1 \
+	      || echo $$config >> build/logs/signoff_failed; \
+	  done ) & blocks=$$!; \
+	status=0; \
 	signoff run -j $(MODEL_JOBS) $(CONFIG) || status=1; \
+	wait $$blocks; \
+	for config in $(BLOCK_CONFIGS) $(MACRO_CONFIG); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
+	if [ -s build/logs/signoff_failed ]; then echo "failed: $$(cat build/logs/signoff_failed)"; status=1; fi; \
 	exit $$status
 
 pytest:
@@ -66,6 +75,7 @@ plots: setup extract
 	$(PYTHON) -m lakelight.demo
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) startup --corner tt
+	signoff sim $(CONFIG) dual --corner tt
 	signoff sim $(CONFIG) linearity --corner tt,ss,ff -j 3
 	$(PYTHON) design/plots.py plots
 	$(PYTHON) design/layout_plot.py --gds build/layout/lakelight_core.gds --out plots/lakelight_core_layout.png
@@ -82,7 +92,7 @@ compare: setup extract
 # every step runs, and the target fails at the end if any of them failed
 crossings: setup extract
 	@mkdir -p build/crossings; rm -f build/crossings/failed
-	signoff sim design/crossings.toml startup rearm loop comparator phases fire_timing --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || echo blocks >> build/crossings/failed
+	signoff sim design/crossings.toml startup rearm loop comparator phases fire_timing swap --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || echo blocks >> build/crossings/failed
 	signoff sim design/crossings_core.toml core --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/core > build/crossings/core.log 2>&1 || echo core >> build/crossings/failed
 	signoff sim design/crossings.toml ratio_late --corner ff -j 2 --out build/crossings/late > build/crossings/late.log 2>&1 || echo late >> build/crossings/failed
 	signoff sim design/crossings.toml brownout --corner ss -j 1 --out build/crossings/brownout > build/crossings/brownout.log 2>&1 || echo brownout >> build/crossings/failed

@@ -1,5 +1,5 @@
 """Datasheet plots from the runs that `make plots` makes first: the demo (ratio bench at tt),
-the loop and startup benches at tt, and the linearity bench at every corner.
+the loop, startup and dual benches at tt, and the linearity bench at every corner.
 """
 
 import sys
@@ -12,13 +12,14 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from lakelight import benches, decks, measure
+from lakelight import benches, decks, dual, measure
 
 RUNS = Path("build/signoff")
 RATIO = Path("build/demo/spec/ratio/tt")
 LOOP = RUNS / "lakelight.sim.loop/spec/loop/tt"
 STARTUP = RUNS / "lakelight.sim.startup/spec/startup/tt"
 LINEARITY = RUNS / "lakelight.sim.linearity/spec/linearity"
+DUAL = RUNS / "lakelight.sim.dual/spec/dual/tt"
 SHOWN_CYCLES = 30
 
 
@@ -91,6 +92,33 @@ def startup(target):
     figure.savefig(target, dpi=90)
 
 
+def dual_swap(target):
+    """Both channels of the dual ratio run around the swap: A's photodiode at 8 uA, B's at 1 uA."""
+    wave = measure.read_wrdata(DUAL / "ratio.data", dual.SIGNALS)
+    edges = measure.rising_edges(wave.time, wave.signals["clk"], 0.9)
+    swap = edges[dual.FIRST + dual.WINDOW_CYCLES]
+    inside = (wave.time >= swap - SHOWN_CYCLES * decks.PERIOD) & (wave.time <= swap + SHOWN_CYCLES * decks.PERIOD)
+    cycles = (wave.time[inside] - swap) / decks.PERIOD
+    figure, axes = plt.subplots(3, 1, figsize=(8, 5), sharex=True, height_ratios=[3, 1, 1])
+    for channel, colour in (("a", "tab:blue"), ("b", "tab:orange")):
+        axes[0].plot(cycles, wave.signals["out" + channel][inside], linewidth=0.8, color=colour,
+                     label=f"OUT{channel.upper()}")
+    axes[0].axhline(1.0, color="grey", linewidth=0.5, linestyle="--")
+    axes[0].set_ylabel("OUT (V)")
+    axes[0].legend(fontsize=8, loc="upper right")
+    axes[1].plot(cycles, wave.signals["da"][inside], linewidth=0.8, color="tab:blue", label="DA")
+    axes[1].plot(cycles, wave.signals["db"][inside] - 2.0, linewidth=0.8, color="tab:orange", label="DB - 2 V")
+    axes[1].set_ylabel("D (V)")
+    axes[1].legend(fontsize=8, loc="upper right")
+    axes[2].plot(cycles, wave.signals["swap"][inside], linewidth=0.8, color="tab:green")
+    axes[2].set_ylabel("SWAP (V)")
+    axes[2].set_xlabel("cycle from the swap (photodiode A at 8 uA, B at 1 uA)")
+    figure.suptitle("Dual converter through a swap at tt: channel A takes B's 1 uA and B takes A's 8 uA "
+                    "(signoff sim dual --corner tt)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "plots")
     folder.mkdir(exist_ok=True)
@@ -98,6 +126,7 @@ def main():
     bode(folder / "loop_tt.png")
     linearity(folder / "inl_model.png")
     startup(folder / "startup_tt.png")
+    dual_swap(folder / "dual_swap_tt.png")
 
 
 if __name__ == "__main__":

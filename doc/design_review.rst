@@ -393,8 +393,8 @@ sections, the drawn macro and the second photodiode channel. One reviewer with
 no part in them read the specification, the changed plan, the findings above
 and the built netlists, controller and model by hand. Each finding was checked
 against the plan and the netlists, and the plan carries each fix. XR1, XR2,
-XR4 and XR5 bear on the second channel, which is not built yet, so their runs
-stand in signoff/pending until it is.
+XR4 and XR5 bear on the second channel, whose rows now run in the converter's
+configuration. XR4's row is not met and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +417,10 @@ stand in signoff/pending until it is.
        after any change of window or swap_en. A new length takes effect at
        a pair boundary, valid marks only complete pairs of equal windows,
        count_a and count_b are 17 bits and diff 18 bits signed.
-     - Not built yet: the dual controller's logic bench (signoff/pending)
+     - ``dual_logic`` (rows dual_logic_failures and dual_logic_reset): reset
+       with light present at 2^10, a window changed inside a pair and
+       restored, a change during the restart window, and a pair of 2^16
+       windows at 13 uA that reads 131,070 counts without wrapping
    * - XR2
      - With plain NMOS swap switches, swap off, A at 15 uA and B at 1 uA,
        OUT_A rails and SUM_A falls to about -0.4 V. Both crossed switches
@@ -427,7 +430,10 @@ stand in signoff/pending until it is.
      - Serious
      - Each swap path is a T-switch whose middle node is held at VSS while
        open, so an overloaded SUM draws from VSS.
-     - Not built yet: the row overload_crosstalk (signoff/pending)
+     - ``dual``: row overload_crosstalk at every corner. ``swap``: row
+       swap_steal, the current drawn from B's summing node with A's at -0.4 V
+       and -0.6 V (under 1 pA at every corner and crossing, 1.06 uA with the
+       clamps held off in a trial outside the project)
    * - XR3
      - A run of D = 1 counted across windows flags the window in which it
        passes 16, not the one that lost the charge. With swap on, 2^10
@@ -440,11 +446,14 @@ stand in signoff/pending until it is.
        began. That window's count, valid and overrange wait until the run
        ends or passes 16, at most 17 cycles after the boundary, and a run
        that passes 16 flags every window it touched. The single controller
-       takes the rule now, and the dual controller takes it when it is
-       built.
+       takes the rule, and so does each channel of the dual controller.
      - ``logic``: the 8-cycle 100 uA burst ending 2 cycles before a window's
        end flags that window and the next (the controller without the rule
-       fails 21 checks of the bench). The dual's case is not built yet.
+       fails 21 checks of the bench). ``dual_logic``: the same burst on
+       photodiode A, through channel B ending 2 cycles before a pair's end
+       and through channel A ending 2 cycles before a swap, flags A's pair,
+       which lost the charge, and the photodiode and pair that the channel
+       carries next.
    * - XR4
      - The dual repeats the OTA, so at the measured 309 uA a channel it draws
        about 600 uA, 20% over the specification's 500 uA for one converter,
@@ -454,7 +463,8 @@ stand in signoff/pending until it is.
        170 uA with a smaller Miller capacitor so that Cint x wt stays at
        least 10 mS at ss. Until then the row stands in signoff/pending with
        its figure.
-     - Not built yet: the row dual_supply_tt (signoff/pending)
+     - ``dual``: row dual_supply_tt, 602 uA at tt with today's OTA, which
+       stands in signoff/pending until the OTA at the dual's budget
    * - XR5
      - The dual's rows as first planned add about 72 whole-circuit run
        equivalents to the 18 of the single converter, taking CI to 60 to 75

@@ -1,7 +1,7 @@
 export DESIGN_NAME = lakelight_controller
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/lakelight_controller.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/lakelight_controller.sv $(DESIGN_DIR)/../rtl/lakelight_channel.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/lakelight_controller.sdc
 

@@ -1,3 +1,3 @@
-# global_connect skips instances marked dont_touch, so the two buffers are
+# global_connect skips instances marked dont_touch, so the decision buffers are
 # released while the grid connects their supply pins
-unset_dont_touch [get_cells {fire_buffer count_buffer}]
+unset_dont_touch [get_cells -quiet {fire_buffer count_buffer *.fire_buffer *.count_buffer}]

@@ -1,13 +1,20 @@
 #!/bin/sh
-# usage: flow/run.sh WORK_FOLDER
+# usage: flow/run.sh WORK_FOLDER [CONFIG]
+# CONFIG is the design configuration, flow/config.mk (the controller) unless given
 set -e
 
-if [ $# -ne 1 ]; then
-    echo "usage: $0 WORK_FOLDER" >&2
+if [ $# -lt 1 ] || [ $# -gt 2 ]; then
+    echo "usage: $0 WORK_FOLDER [CONFIG]" >&2
     exit 2
 fi
 
 flow_dir=$(cd "$(dirname "$0")" && pwd)
+config=${2:-$flow_dir/config.mk}
+if [ ! -f "$config" ]; then
+    echo "no design configuration $config" >&2
+    exit 2
+fi
+config=$(cd "$(dirname "$config")" && pwd)/$(basename "$config")
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
 
@@ -26,6 +33,6 @@ export TMPDIR=/tmp
 
 cd "$work"
 make -f "$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$flow_dir/config.mk" \
+    DESIGN_CONFIG="$config" \
     WORK_HOME="$work" \
     NUM_CORES="$cores"

@@ -1,6 +1,10 @@
-# usage: LAKELIGHT_CORNER=slow|fast LAKELIGHT_RESULTS=DIR LAKELIGHT_OUT=DIR openroad -no_init -exit flow/sta.tcl
+# usage: LAKELIGHT_CORNER=slow|fast LAKELIGHT_RESULTS=DIR LAKELIGHT_OUT=DIR [LAKELIGHT_DESIGN=NAME] openroad -no_init -exit flow/sta.tcl
 
 set corner $::env(LAKELIGHT_CORNER)
+set design lakelight_controller
+if {[info exists ::env(LAKELIGHT_DESIGN)]} {
+    set design $::env(LAKELIGHT_DESIGN)
+}
 set results $::env(LAKELIGHT_RESULTS)
 set out $::env(LAKELIGHT_OUT)
 set libs $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -9,6 +13,14 @@ set corners {
     slow {lib sky130_fd_sc_hd__ss_n40C_1v60.lib rc max}
     fast {lib sky130_fd_sc_hd__ff_n40C_1v95.lib rc min}
 }
+
+# ports under a set_max_delay, with the SDC variable that holds the bound
+set bounded_ports {
+    lakelight_controller {fire fire_bound}
+    lakelight_dual_controller {fire_a fire_bound fire_b fire_bound swap swap_bound}
+}
+set bounded [dict get $bounded_ports $design]
+
 set lib [dict get $corners $corner lib]
 set rc [dict get $corners $corner rc]
 
@@ -17,7 +29,7 @@ read_db $results/6_final.odb
 
 set ::clock_tree_built 1
 set ::lakelight_corner $corner
-read_sdc [file dirname [info script]]/lakelight_controller.sdc
+read_sdc [file dirname [info script]]/$design.sdc
 
 # slow with maximum wiring RC, fast with minimum
 define_process_corner -ext_model_index 0 X
@@ -25,9 +37,12 @@ extract_parasitics -ext_model_file $rules/rules.openrcx.sky130A.$rc.calibre
 write_spef $out/$corner.spef
 read_spef $out/$corner.spef
 
-# the fire path's delay before the derate, for the bound's conversion to ngspice's scale
-set fire_plain [lindex [find_timing_paths -path_delay max -to [get_ports fire]] 0]
-set fire_path [format %.4f [sta::time_sta_ui [expr {$::fire_bound * 1e-9 - [$fire_plain slack]}]]]
+# each bounded path's delay before the derate, for the bound's conversion to ngspice's scale
+set plain_delays {}
+dict for {port bound} $bounded {
+    set path_end [lindex [find_timing_paths -path_delay max -to [get_ports $port]] 0]
+    dict set plain_delays $port [format %.4f [sta::time_sta_ui [expr {[set ::$bound] * 1e-9 - [$path_end slack]}]]]
+}
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -37,7 +52,9 @@ report_parasitic_annotation
 check_setup -verbose
 report_checks -path_delay max -group_path_count 5 -fields {slew cap} -digits 4 > $out/$corner.max.rpt
 report_checks -path_delay min -group_path_count 5 -fields {slew cap} -digits 4 > $out/$corner.min.rpt
-report_checks -path_delay max -to [get_ports fire] -fields {slew cap} -digits 4 > $out/$corner.fire.rpt
+dict for {port bound} $bounded {
+    report_checks -path_delay max -to [get_ports $port] -fields {slew cap} -digits 4 > $out/$corner.$port.rpt
+}
 
 proc worst { args } {
     set ends [find_timing_paths {*}$args -group_path_count 1 -sort_by_slack]
@@ -63,8 +80,12 @@ proc async { min_max } {
 
 puts "setup_slack_${corner}_ns = [worst -path_delay max]"
 puts "hold_slack_${corner}_ns = [worst -path_delay min]"
-puts "fire_slack_${corner}_ns = [worst -path_delay max -to [get_ports fire]]"
-puts "fire_hold_slack_${corner}_ns = [worst -path_delay min -to [get_ports fire]]"
+dict for {port bound} $bounded {
+    puts "${port}_slack_${corner}_ns = [worst -path_delay max -to [get_ports $port]]"
+    puts "${port}_hold_slack_${corner}_ns = [worst -path_delay min -to [get_ports $port]]"
+}
 puts "recovery_slack_${corner}_ns = [async max]"
 puts "removal_slack_${corner}_ns = [async min]"
-puts "fire_path_${corner}_ns = $fire_path"
+dict for {port delay} $plain_delays {
+    puts "${port}_path_${corner}_ns = $delay"
+}

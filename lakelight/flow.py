@@ -1,10 +1,11 @@
-"""The controller through the stock OpenROAD flow, then timed on its routed result at the slow and the fast corner.
+"""A conversion controller through the stock OpenROAD flow, then timed on its routed result at the slow and the fast corner.
 
-Prints the figures of the bench `flow` as "name = number" and exits non-zero when the flow,
+Prints the figures of the bench `flow` (or `dual_flow`) as "name = number" and exits non-zero when the flow,
 a timing run or the reading of a figure fails.
 """
 
 import argparse
+import dataclasses
 import os
 import re
 import subprocess
@@ -12,13 +13,37 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = "lakelight_controller"
 CORNERS = ("slow", "fast")
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", re.M)
 ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+\s|\w+)\s*\((.*?)\);", re.S | re.M)
+CONNECTION = re.compile(r"\.(\w+)\(\s*(\\\S+\s|[^)\s]+)\s*\)")
 MAIN = [f"setup_slack_{corner}_ns" for corner in CORNERS] + [f"hold_slack_{corner}_ns" for corner in CORNERS]
-EXTRA = [f"{check}_slack_{corner}_ns" for check in ("fire", "fire_hold", "recovery", "removal") for corner in CORNERS]
-EXTRA += [f"fire_path_{corner}_ns" for corner in CORNERS]
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    name: str
+    config: str
+    channels: dict
+    bounded: tuple
+    decision_path: str
+
+    @property
+    def extra(self):
+        checks = list(self.bounded) + [f"{port}_hold" for port in self.bounded] + ["recovery", "removal"]
+        names = [f"{check}_slack_{corner}_ns" for check in checks for corner in CORNERS]
+        return names + [f"{port}_path_{corner}_ns" for port in self.bounded for corner in CORNERS]
+
+
+# channels: fire port and the channel instance whose decision flop drives it
+DESIGNS = {
+    "single": Design("lakelight_controller", "flow/config.mk", {"fire": "channel"}, ("fire",),
+                     "benches/decision_path.spice"),
+    "dual": Design("lakelight_dual_controller", "flow/config_dual.mk",
+                   {"fire_a": "channel_a", "fire_b": "channel_b"}, ("fire_a", "fire_b", "swap"),
+                   "benches/dual_decision_path.spice"),
+}
 
 
 class FlowError(Exception):
@@ -43,26 +68,55 @@ def route_violations(logs):
     return int(counts[-1])
 
 
-def check_fire_path(netlist):
-    """The port fire must be driven by fire_buffer, and fire_buffer by the decision flop."""
-    text = netlist.read_text()
-    fire = re.search(r"sky130_fd_sc_hd__buf_2\s+fire_buffer\s*\(\s*\.A\(([^)]+)\),\s*\.X\(([^)]+)\)\)", text)
-    if not fire or fire.group(2).strip() != "fire":
-        raise FlowError("fire_buffer does not drive the port fire in the routed netlist")
-    source = re.escape(fire.group(1).strip())
-    if not re.search(r"sky130_fd_sc_hd__dfrtn_\d\s+\\?decision_q\S*\s*\([^;]*\.Q\(" + source + r"\)", text):
-        raise FlowError("fire_buffer is not driven by the decision flop in the routed netlist")
+def plain(name):
+    return name.strip().lstrip("\\")
 
 
-def decision_path_changed(results, folder):
+def read_instances(netlist):
+    """Kit cell instances of a routed netlist as {name: (cell, {pin: net})}, escaped names unescaped."""
+    return {
+        plain(name): (cell, {pin: plain(net) for pin, net in CONNECTION.findall(body)})
+        for cell, name, body in INSTANCE.findall(netlist.read_text())
+    }
+
+
+def check_fire_path(netlist, channels):
+    """Each fire port must be driven by its channel's fire_buffer, and fire_buffer by the channel's decision flop.
+
+    The flow flattens, so a channel's cells are named with its instance as a prefix
+    (channel.fire_buffer); a lone channel may also carry bare names.
+    """
+    instances = read_instances(netlist)
+    for port, channel in channels.items():
+        prefixes = [f"{channel}."] + ([""] if len(channels) == 1 else [])
+        prefix = next((prefix for prefix in prefixes if f"{prefix}fire_buffer" in instances), None)
+        if prefix is None:
+            raise FlowError(f"no {channel}.fire_buffer in the routed netlist")
+        cell, pins = instances[f"{prefix}fire_buffer"]
+        if cell != "sky130_fd_sc_hd__buf_2" or pins.get("X") != port:
+            raise FlowError(f"{prefix}fire_buffer does not drive the port {port} in the routed netlist")
+        source = pins.get("A")
+        flops = [name for name, (cell, pins) in instances.items()
+                 if re.match(r"sky130_fd_sc_hd__dfrtn_\d", cell) and pins.get("Q") == source]
+        if len(flops) != 1 or not flops[0].startswith(f"{prefix}decision_q"):
+            raise FlowError(f"{prefix}fire_buffer is not driven by the decision flop in the routed netlist")
+        count_buffer = instances.get(f"{prefix}count_buffer")
+        if count_buffer is None or count_buffer[1].get("A") != source:
+            raise FlowError(f"{prefix}count_buffer is not driven by the decision flop in the routed netlist")
+
+
+def decision_path_changed(design, key, results, folder):
     """1 when the routed decision path written from this run differs from the one that the benches include."""
-    written = folder / "decision_path.spice"
-    run([sys.executable, ROOT / "flow/decision_path.py", results, "--out", written], folder / "decision_path.log")
-    return int(written.read_text() != (ROOT / "benches/decision_path.spice").read_text())
+    committed = ROOT / design.decision_path
+    written = folder / committed.name
+    run([sys.executable, ROOT / "flow/decision_path.py", results, "--design", key, "--out", written],
+        folder / "decision_path.log")
+    return int(not committed.exists() or written.read_text() != committed.read_text())
 
 
-def time_corner(corner, results, folder):
-    env = dict(os.environ, LAKELIGHT_CORNER=corner, LAKELIGHT_RESULTS=str(results), LAKELIGHT_OUT=str(folder))
+def time_corner(design, corner, results, folder):
+    env = dict(os.environ, LAKELIGHT_CORNER=corner, LAKELIGHT_RESULTS=str(results), LAKELIGHT_OUT=str(folder),
+               LAKELIGHT_DESIGN=design.name)
     log = folder / f"sta_{corner}.log"
     run(["openroad", "-no_init", "-exit", ROOT / "flow/sta.tcl"], log, env)
     return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
@@ -72,32 +126,35 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="work folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--design", choices=sorted(DESIGNS), default="single",
+                        help="single (lakelight_controller, the default) or dual (lakelight_dual_controller)")
     arguments = parser.parse_args()
     if not arguments.folder:
         parser.error("give a work folder or set SIGNOFF_DIR")
+    design = DESIGNS[arguments.design]
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        run([ROOT / "flow/run.sh", folder / "orfs"], folder / "flow.log")
-        results = folder / "orfs/results/sky130hd" / DESIGN / "base"
-        logs = folder / "orfs/logs/sky130hd" / DESIGN / "base"
-        check_fire_path(results / "6_final.v")
+        run([ROOT / "flow/run.sh", folder / "orfs", ROOT / design.config], folder / "flow.log")
+        results = folder / "orfs/results/sky130hd" / design.name / "base"
+        logs = folder / "orfs/logs/sky130hd" / design.name / "base"
+        check_fire_path(results / "6_final.v", design.channels)
 
         figures = {}
         for corner in CORNERS:
-            figures.update(time_corner(corner, results, folder))
+            figures.update(time_corner(design, corner, results, folder))
         figures["route_violations"] = route_violations(logs)
-        figures["decision_path_changed"] = decision_path_changed(results, folder)
+        figures["decision_path_changed"] = decision_path_changed(design, arguments.design, results, folder)
 
-        missing = [name for name in MAIN + ["route_violations"] + EXTRA if name not in figures]
+        missing = [name for name in MAIN + ["route_violations"] + design.extra if name not in figures]
         if missing:
             raise FlowError("no figure for " + ", ".join(missing))
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    for name in MAIN + ["route_violations", "decision_path_changed"] + EXTRA:
+    for name in MAIN + ["route_violations", "decision_path_changed"] + design.extra:
         value = figures[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

@@ -14,6 +14,8 @@ from . import decks, measure
 
 ROOT = decks.ROOT
 SOURCES = [ROOT / "model/lakelight_model.sv", ROOT / "model/lakelight_model_run.sv"]
+DUAL_SOURCES = [ROOT / "model/lakelight_model.sv", ROOT / "model/lakelight_dual_model.sv",
+                ROOT / "model/lakelight_dual_model_run.sv"]
 PERIOD = decks.PERIOD
 VREF = 1.0
 PHOTODIODE = 1e-12
@@ -179,11 +181,18 @@ def block_parameters(folder):
     return finished_parameters(folder, written, loads)
 
 
-def compile_model(folder, values):
-    """The model's runner compiled with these parameters, for vvp."""
-    output = folder / "model.vvp"
-    overrides = [f"-Plakelight_model_run.{name}={value:.12g}" for name, value in values.items()]
-    command = ["iverilog", "-g2012", "-s", "lakelight_model_run", "-o", str(output), *overrides, *map(str, SOURCES)]
+def compile_model(folder, values, dual=None):
+    """The model's runner compiled with these parameters, for vvp; with `dual`, channel B's parameters
+    as well, and the two-channel runner."""
+    if dual is None:
+        top, sources, output = "lakelight_model_run", SOURCES, folder / "model.vvp"
+        overrides = {name: value for name, value in values.items()}
+    else:
+        top, sources, output = "lakelight_dual_model_run", DUAL_SOURCES, folder / "dual_model.vvp"
+        overrides = {f"{name}_A": value for name, value in values.items()}
+        overrides.update({f"{name}_B": value for name, value in dual.items()})
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output),
+               *(f"-P{top}.{name}={value:.12g}" for name, value in overrides.items()), *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode:
         raise measure.MeasureError(f"iverilog failed on the model:\n{result.stdout}{result.stderr}")
@@ -204,12 +213,26 @@ def run_model(program, i_pd, cycles, warmup=WARMUP_CYCLES, burst=None):
     return printed
 
 
-def model_reading(printed, cycles):
+def model_reading(printed, cycles, prefix=""):
     """The window's reading from a model run, as the transistor benches measure it: count plus residue over the packet's OUT step."""
-    step = printed["dump_step"] - printed["fire_step"]
+    step = printed[prefix + "dump_step"] - printed[prefix + "fire_step"]
     if step <= 0:
         raise measure.MeasureError("a packet moves the model's OUT up")
-    return measure.Reading(int(printed["packets"]), printed["out_end"] - printed["out_start"], step, cycles, PERIOD)
+    return measure.Reading(int(printed[prefix + "packets"]), printed[prefix + "out_end"] - printed[prefix + "out_start"],
+                           step, cycles, PERIOD)
+
+
+def run_dual_model(program, i_a, i_b, cycles, swapped, warmup=WARMUP_CYCLES):
+    """One run of the two-channel model over two windows of `cycles` after warm-up: each channel's reading
+    in each window, by (channel, window), where channel a carries photodiode B in a swapped second window."""
+    command = ["vvp", "-n", str(program), f"+i_a={i_a:.9e}", f"+i_b={i_b:.9e}", f"+warmup={warmup}",
+               f"+cycles={cycles}", f"+swap={int(swapped)}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    printed = dict(decks.figures_from_text(result.stdout))
+    prefixes = {(channel, window): f"w{window + 1}_{channel}_" for channel in "ab" for window in (0, 1)}
+    if result.returncode or any(prefix + "packets" not in printed for prefix in prefixes.values()):
+        raise measure.MeasureError(f"the two-channel model run failed:\n{result.stdout}{result.stderr}")
+    return {key: model_reading(printed, cycles, prefix) for key, prefix in prefixes.items()}
 
 
 def print_parameters(values):

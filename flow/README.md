@@ -10,12 +10,17 @@ its own, with the kit's extraction rules and a 5% derate.
 |---|---|
 | config.mk | design configuration for the flow |
 | lakelight_controller.sdc | clock, port budgets and the bound on clk fall to fire |
-| run.sh | runs the flow with its work folders under a folder given as argument |
-| keep_buffers.tcl, release_buffers.tcl | dont_touch on fire_buffer, count_buffer and the net fire |
+| config_dual.mk, lakelight_dual_controller.sdc | the same for the dual controller (section Dual controller) |
+| run.sh | runs the flow with its work folders under a folder given as argument, for config.mk or the configuration given second |
+| keep_buffers.tcl, release_buffers.tcl | dont_touch on each channel's fire_buffer and count_buffer and on its fire net |
 | post_cts.tcl | timing repair after the clock tree, with the SDC read again |
 | sta.tcl | timing of the routed result at one corner |
 | standin.tcl | OpenSTA delay of the stand-in path of benches/decision_path_standin.spice |
-| decision_path.py | writes benches/decision_path.spice from the routed result |
+| decision_path.py | writes benches/decision_path.spice, or benches/dual_decision_path.spice, from the routed result |
+
+The flow flattens the design, so a channel's cells are named with its
+instance as a prefix (channel.fire_buffer, channel.decision_q). The scripts
+find them under that name or the bare one.
 
 ## Running
 
@@ -30,7 +35,8 @@ figures of the bench `flow`. Wiring is extracted afresh by OpenRCX from
 sky130A's calibre rules, maximum at the slow corner and minimum at the fast
 one. The flow's own 6_final.spef uses the nominal rules. The bench exits
 non-zero when the flow fails, when fire_buffer does not drive the port fire
-straight from the decision flop, or when a figure cannot be read.
+straight from the decision flop with count_buffer beside it, or when a figure
+cannot be read.
 
 | Figure | Meaning |
 |---|---|
@@ -42,7 +48,7 @@ straight from the decision flop, or when a figure cannot be read.
 | decision_path_changed | 1 when benches/decision_path.spice differs from the path written from this run |
 | recovery_slack_*_ns, removal_slack_*_ns | asynchronous checks on the reset pins |
 
-The flow takes about 1 min 45 s on two cores, and the whole bench 2 to 3 minutes.
+The flow takes 1 min 15 s to 1 min 50 s on two cores, as the machine is loaded, and the timing and the path another 6 s.
 
 ## Constraints
 
@@ -109,20 +115,21 @@ tighter bound at both.
 
 ## Results
 
-Figures of `signoff sim signoff/lakelight.toml flow --corner tt`, with the
+Figures of the bench's command, `python3 -m lakelight.flow`, with the
 5% derate:
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack | 0.600 ns | 1.772 ns |
-| hold slack | 0.277 ns | 0.161 ns |
-| fire bound slack | 0.600 ns | 1.772 ns |
-| fire hold slack | 2.273 ns | 0.824 ns |
-| recovery slack | 81.28 ns | 80.53 ns |
-| removal slack | 0.277 ns | 0.162 ns |
+| setup slack | 0.614 ns | 1.776 ns |
+| hold slack | 0.214 ns | 0.160 ns |
+| fire bound slack | 0.614 ns | 1.776 ns |
+| fire hold slack | 2.265 ns | 0.821 ns |
+| fire path, no derate | 2.549 ns | 0.918 ns |
+| recovery slack | 81.31 ns | 80.54 ns |
+| removal slack | 0.214 ns | 0.160 ns |
 
-The detailed router ends with no violation. The die is 95.5 um x 95.5 um and holds
-77 flip-flops. The worst hold slack at both corners is the removal check from
+The detailed router ends with no violation. The die is 95.4 um x 95.4 um and holds
+280 cells besides fill and taps, 77 of them flip-flops. The worst hold slack at both corners is the removal check from
 the synchroniser's output to the counter registers.
 
 ## Routed decision path
@@ -133,7 +140,7 @@ This writes benches/decision_path.spice, which the whole-circuit benches
 include. It holds the cells of the routed netlist from the
 port clk to fire: the clock tree's root and the leaf buffer of the decision
 flop (both clkbuf_4, since CTS_BUF_LIST allows only clkbuf_2 and clkbuf_4), the input buffer on decision (clkdlybuf4s15_1), the
-reset buffer of the decision flop (buf_4), the flop (dfrtn_1), fire_buffer and
+reset buffer of the decision flop (buf_12), the flop (dfrtn_1), fire_buffer and
 count_buffer (buf_2). Each net carries its wiring capacitance from
 6_final.spef plus the input pins (typical Liberty) of the cells left out (the other clock-tree
 branches, the other registers), lumped. D carries the fire net and the same
@@ -153,3 +160,92 @@ fire_timing --corner tt,ss,ff`):
 | ss | 1.734 | 7.775 |
 | tt | 1.062 | 5.462 |
 | ff | 0.786 | 4.359 |
+
+## Dual controller
+
+The dual controller (rtl/lakelight_dual_controller.sv, with two instances of
+rtl/lakelight_channel.sv named channel_a and channel_b) goes through the same
+flow with its own configuration and SDC. The settings of config.mk are kept,
+the clock-tree buffers included, and the die follows from the 40%
+utilisation.
+
+    flow/run.sh build/dual_controller flow/config_dual.mk
+    python3 -m lakelight.flow --design dual build/dual_controller
+    python3 flow/decision_path.py build/dual_controller/orfs/results/sky130hd/lakelight_dual_controller/base --design dual
+
+`python3 -m lakelight.flow --design dual` prints the single controller's
+figures for each bounded port, so fire_slack_slow_ns becomes
+fire_a_slack_slow_ns and fire_b_slack_slow_ns, with swap_slack_*_ns,
+swap_hold_slack_*_ns and swap_path_*_ns for the swap flop.
+decision_path_changed compares against benches/dual_decision_path.spice.
+
+| Port | Constraint |
+|---|---|
+| decision_a, decision_b, rst_n | input delay 0 to 20 ns after the rising edge, 0.5 ns transition |
+| swap_en, window | the same |
+| count_a, count_b, diff, valid, overrange_a, overrange_b | output delay 0 to 20 ns, 10 fF |
+| fire_a, fire_b | 25 fF each, the single controller's bound from the falling edge, and no move before CLK falls |
+| swap | 20 fF, at most 10 ns from the rising edge, and no move before CLK rises |
+
+swap_en and window are static settings. They are registered at a falling
+edge, so the input delay of the decisions covers them. swap is a rising-edge
+flop output that drives the SWAP pin of lakelight_swap, estimated with its
+route at 20 fF. It must settle early in the high half of the clock, while no
+packet moves, which the set_max_delay of 10 ns holds at both corners. An
+output delay of 0 on the rising edge keeps it from moving before CLK rises.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| setup slack | 0.192 ns | 1.634 ns |
+| hold slack | 0.235 ns | 0.167 ns |
+| fire_a bound slack | 0.217 ns | 1.641 ns |
+| fire_b bound slack | 0.192 ns | 1.634 ns |
+| fire_a, fire_b hold slack | 2.625 ns, 2.645 ns | 0.944 ns, 0.950 ns |
+| fire_a, fire_b path, no derate | 2.927 ns, 2.951 ns | 1.047 ns, 1.054 ns |
+| swap bound slack | 6.668 ns | 9.011 ns |
+| swap hold slack | 2.981 ns | 0.893 ns |
+| swap path, no derate | 3.174 ns | 0.942 ns |
+| recovery slack | 81.68 ns | 80.66 ns |
+| removal slack | 0.235 ns | 0.167 ns |
+
+The detailed router ends with no violation. The die is 182.05 um x 182.05 um
+and holds 1402 cells besides fill and taps, 240 of them flip-flops. The flow
+takes about 2 min 40 s on two cores.
+
+The clock tree has a third level here (root, one of eight branch buffers,
+then a leaf buffer), so each fire path is about 0.4 ns longer than the single
+controller's at the slow corner. Note that the flow's own repair, which holds
+both corners to the tighter bound of 2.74 ns, ends with fire_b 0.295 ns short
+after global routing. Timed at each corner with its own bound, both fire paths
+pass. Scaled by the single routed path's ratio of 1.102, 2.951 ns in OpenSTA
+is about 2.68 ns in ngspice at ss, within fire_delay's 3 ns, but this has not
+been simulated on a dual macro.
+
+### Routed dual decision path
+
+benches/dual_decision_path.spice holds the subcircuit dual_decision_path
+(VDD VSS CLK RST_N DECA DECB SWAP_NEXT DA DB SWAP), built as the single
+controller's path is:
+
+| Part | Cells |
+|---|---|
+| clock | root, two branch buffers and three leaf buffers to the three flops (all clkbuf_4) |
+| decisions | each channel's input buffer (clkdlybuf4s15_1), decision flop (dfrtn_1), fire_buffer and count_buffer (buf_2) |
+| reset | the synchroniser's output as RST_N, straight to the swap flop, through buf_4 to channel A and on through buf_12 to channel B |
+| swap | the swap flop (dfrtp_1) and the port buffer that drives swap (clkdlybuf4s15_1) |
+
+SWAP_NEXT drives the swap flop's D in place of the window logic's
+multiplexer. DA and DB carry the 14 fF route of the single path. SWAP carries
+only the controller's own wiring, because lakelight_dual.spice already puts
+20 fF on SWAP. The swap flop is clocked by the rising edge at which the
+benches release RST_N, so SWAP_NEXT must be low at that edge.
+
+In ngspice at tt, with the kit's cells from their SPICE netlist, 11.1 fF on
+DA and DB and 20 fF on SWAP, the outputs followed their inputs at each of 12
+falling and 12 rising edges after reset:
+
+| Delay at tt, 50% to 50% | Least | Most |
+|---|---|---|
+| CLK fall to DA | 1.136 ns | 1.179 ns |
+| CLK fall to DB | 1.147 ns | 1.191 ns |
+| CLK rise to SWAP | 1.124 ns | 1.163 ns |
