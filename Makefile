@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 MODEL_JOBS ?= $(shell echo $$(( $(JOBS) * 3 / 2 )))
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup build test signoff pytest demo plots gmid layout extract lef coupling compare crossings clean
+.PHONY: all setup build test signoff pytest demo plots gmid layout extract lef coupling compare crossings dual-match clean
 
 all: build
 
@@ -100,6 +100,11 @@ crossings: setup extract
 	signoff sim design/crossings.toml ratio --corner tt --samples 3 -j $(JOBS) --out build/crossings/mismatch > build/crossings/mismatch.log 2>&1 || echo mismatch >> build/crossings/failed
 	@cat build/crossings/*.log
 	@if [ -s build/crossings/failed ]; then echo "crossing runs with a failed row or run: $$(cat build/crossings/failed)"; exit 1; fi
+
+# once, outside CI: channel_match and swap_match over six mismatch samples of the dual converter
+dual-match: setup extract
+	@rm -rf build/dual_match
+	signoff sim design/dual_match.toml dual_match --corner tt --samples 6 -j $(JOBS) --out build/dual_match
 
 clean:
 	rm -rf build

@@ -96,7 +96,7 @@ def dual_swap(target):
     """Both channels of the dual ratio run around the swap: A's photodiode at 8 uA, B's at 1 uA."""
     wave = measure.read_wrdata(DUAL / "ratio.data", dual.SIGNALS)
     edges = measure.rising_edges(wave.time, wave.signals["clk"], 0.9)
-    swap = edges[dual.FIRST + dual.WINDOW_CYCLES]
+    swap = edges[dual.FIRST + dual.RATIO_CYCLES]
     inside = (wave.time >= swap - SHOWN_CYCLES * decks.PERIOD) & (wave.time <= swap + SHOWN_CYCLES * decks.PERIOD)
     cycles = (wave.time[inside] - swap) / decks.PERIOD
     figure, axes = plt.subplots(3, 1, figsize=(8, 5), sharex=True, height_ratios=[3, 1, 1])

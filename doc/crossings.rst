@@ -186,6 +186,58 @@ within about 70 mV of VREF, where the gain at the same crossing is 75.2 dB.
 The case stands in signoff/pending (crossing_loop_gain) until the OTA is
 redesigned for the two-channel supply budget.
 
+Swap block
+----------
+
+The swap block of the dual converter is a schematic. Its bench
+(benches/swap.sp) was run once at the four crossings through a scratch
+configuration that held the same corners, the block and the bench, before
+``swap`` joined the block benches of ``make crossings``. The dual converter's
+whole-circuit benches were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Break (ns)
+     - Clamps before gates (ns)
+     - Path (kOhm)
+     - Drawn from B (pA)
+     - Leakage (pA)
+     - Charge over a swap and back
+   * - ss_cold_rc_typical
+     - 2.56
+     - 2.38
+     - 5.07
+     - 0.004
+     - 0.19
+     - 0.0023%
+   * - ff_hot_low_supply
+     - 1.57
+     - 1.47
+     - 4.79
+     - 0.90
+     - 0.27
+     - 0.0006%
+   * - ss_rc_low
+     - 2.37
+     - 2.19
+     - 5.07
+     - 0.004
+     - 0.44
+     - 0.0022%
+   * - ff_rc_high
+     - 2.10
+     - 2.02
+     - 4.21
+     - 0.71
+     - 0.19
+     - 0.0022%
+
+Every figure holds the limits of the ``swap`` rows (break and clamp lead at
+least 1 ns, path at most 100 kOhm, 20 pA drawn from B, 10 pA of leakage,
+0.01% of a cycle's charge).
+
 Late decision at the fast corner
 --------------------------------
 

@@ -644,15 +644,15 @@ one.
    * - Reset test: outputs that are X or Z at 110 checkpoints after rst_n falls and after it rises
      - 0 unknown
    * - Setup slack with 5% derate, ss_n40C_1v60 / ff_n40C_1v95
-     - 0.600 ns / 1.772 ns (the fire bound is the worst path)
+     - 0.614 ns / 1.776 ns (the fire bound is the worst path)
    * - Hold slack with 5% derate, slow / fast
-     - 0.277 ns / 0.161 ns (removal at the counter registers)
+     - 0.214 ns / 0.160 ns (removal at the counter registers)
    * - Recovery slack, slow / fast
-     - 81.28 ns / 80.53 ns
+     - 81.31 ns / 80.54 ns
    * - Detailed-route violations
      - 0
    * - Die
-     - 95.5 um x 95.5 um, 77 flip-flops
+     - 95.4 um x 95.4 um, 77 flip-flops
 
 The controller goes through the PDK's stock OpenROAD flow for sky130hd
 (flow/run.sh, flow/config.mk), repaired at ss_n40C_1v60 and ff_n40C_1v95 in
@@ -677,22 +677,22 @@ the extracted macro with the kit's cells extracted from their layout (the
      - ss_n40C_1v60
      - ff_n40C_1v95
    * - CLK fall to D in ngspice through the routed path
-     - 2.325 ns
-     - 1.002 ns
+     - 2.314 ns
+     - 0.997 ns
    * - D settled before P2 moves, in ngspice
-     - 6.640 ns
-     - 3.834 ns
+     - 6.649 ns
+     - 3.839 ns
    * - fire path in OpenSTA before the derate
-     - 2.562 ns
-     - 0.922 ns
+     - 2.549 ns
+     - 0.918 ns
    * - ratio, OpenSTA to ngspice
      - 1.102
-     - 0.920
+     - 0.921
    * - allowed by fire_margin, in OpenSTA
-     - 8.78 ns
+     - 8.77 ns
      - 3.53 ns
    * - allowed by fire_delay (3 ns), in OpenSTA
-     - 3.31 ns
+     - 3.30 ns
      - 2.76 ns
    * - bound in the SDC
      - 3.29 ns
@@ -700,7 +700,9 @@ the extracted macro with the kit's cells extracted from their layout (the
 
 The tighter row, fire_delay, sets the bound at both corners. It was set from
 a run of the macro before its blocks were final (2.352 ns and 1.013 ns), so
-it is 0.02 ns tighter than the table allows.
+it is 0.01 to 0.02 ns tighter than the table allows. The table is from the
+CI run after the controller's channel logic moved into its own module
+(rtl/lakelight_channel.sv), which routed the path again.
 
 The routed decision path (the clock buffers of the decision flop's branch,
 the DEC input buffer, the flop, fire_buffer and count_buffer, with their
@@ -710,6 +712,285 @@ flow bench writes it again from its own run, and the project row
 routed_path_current fails if the committed file differs. The reset
 synchroniser is left out of that path, and the benches drive the flop's reset
 buffer from RST_N.
+
+Dual converter
+--------------
+
+The dual converter ``lakelight_dual`` (spice/lakelight_dual.spice) tracks a
+second photodiode against the first, for example a shielded one whose dark
+current follows the monitor's over temperature, so that the laser controller
+can read their difference. It shares the bias, VREF and CLK, and repeats the
+core, the comparator and the phases. Between the photodiodes and the two
+summing nodes sits the swap block ``lakelight_swap``, which connects
+photodiode A to channel A and B to B, or crosses them. The dual controller
+crosses the photodiodes at every window boundary in swap mode, so each
+photodiode's reading passes through both channels and their gain mismatch
+cancels. The dual is simulated from the drawn blocks' extractions, with the
+swap block and the top-level wiring as a schematic (the wiring as estimated
+loads of 10 to 60 fF). It is not drawn as a macro yet.
+
+.. list-table:: Pins of ``lakelight_dual``
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - as for ``lakelight``
+   * - VREF
+     - in
+     - 1.0 V packet reference, shared; each channel draws 2.5 pC from it in
+       every cycle
+   * - INA, INB
+     - in
+     - photodiodes A and B, each 10 nA to 10 uA out of the pin
+   * - CLK
+     - in
+     - 5 MHz conversion clock, shared
+   * - SWAP
+     - in
+     - from the dual controller's ``swap``: low connects INA to channel A and
+       INB to channel B, high crosses them
+   * - DECA, DECB
+     - out
+     - each comparator's latched decision, to ``decision_a`` and
+       ``decision_b``
+   * - DA, DB
+     - in
+     - each channel's flopped decision, from ``fire_a`` and ``fire_b``
+
+Swap block
+~~~~~~~~~~
+
+Each of the four paths is a T-switch like S_fire: two nfets in series, whose
+middle node an nfet clamps to VSS while the path is open. Inside the range
+both photodiodes and both summing nodes sit at VSS, so an open path sees no
+voltage and leaks nothing. An overloaded channel pulls its summing node to
+about -0.4 V and down to its junctions at about -0.7 V. The open paths that
+touch it then draw from VSS through their clamped middle node, never from the
+other channel (design review XR2). Break-before-make logic keeps the old pair
+open and its clamps closed before the new pair closes, in both directions.
+The photodiode floats during the break and hands its charge to the new
+summing node. The switches are 0.42 um wide, for the least channel charge and
+junction on SUM; their 4.6 kOhm at tt lifts a photodiode at 10 uA by 46 mV,
+which loses 46 pA (5 ppm) through its shunt.
+
+.. list-table:: Swap block alone (schematic, ``swap`` bench, each summing node held by an ideal integrator of the bench)
+   :header-rows: 1
+
+   * - Figure
+     - Limit (plan)
+     - tt
+     - ss
+     - ff
+   * - Break between the old pair's gates falling and the new pair's rising
+     - 1 ns
+     - 1.78 ns
+     - 2.74 ns
+     - 1.71 ns
+   * - Old pair's clamps closed before the new pair's gates rise
+     - 1 ns
+     - 1.67 ns
+     - 2.56 ns
+     - 1.63 ns
+   * - Resistance of a closed path at 10 uA
+     - 100 kOhm
+     - 4.59 kOhm
+     - 5.07 kOhm
+     - 4.21 kOhm
+   * - Current drawn from B's summing node, A's at -0.4 V (15 uA) and -0.6 V (100 uA)
+     - 20 pA
+     - 0.002 pA
+     - 0.004 pA
+     - 0.71 pA
+   * - Leakage into a summing node, idle
+     - 10 pA
+     - 0.04 pA
+     - 0.29 pA
+     - 0.31 pA
+   * - Charge a photodiode loses over a swap and back at 10 uA, share of one cycle's charge
+     - 0.01%
+     - 0.0007%
+     - 0.0023%
+     - 0.0020%
+   * - Capacitance added to a summing node
+     - 10 fF
+     - 4.5 fF
+     - 4.8 fF
+     - 4.3 fF
+
+At the four crossings of doc/crossings.rst the break is at least 1.57 ns (ff,
+1.62 V, 85 C) and the current drawn from B at most 0.90 pA. With 4.6 kOhm in
+series with the photodiode's 1 pF, the integrator's phase margin rises from
+78 to 92 degrees at tt (71.6 to 90.7 at ff), because the photodiode no longer
+loads SUM at the loop's crossover, and the gain is unchanged. That was a
+single run of the loop deck with the series path added by hand at tt, ss and
+ff, outside CI.
+
+Modes
+~~~~~
+
+The dual controller (rtl/lakelight_dual_controller.sv) holds two instances
+of the single controller's channel logic (rtl/lakelight_channel.sv: the
+decision flop with its fire and count buffers, the window count, the run of
+fire cycles and the hold of XR3), a common window timer and the pairing
+logic. ``window`` sets 2^10, 2^12, 2^14 or 2^16 cycles, so the laser loop
+can read faster than once in 13 ms. count_a and count_b are each
+photodiode's count over the last pair of equal windows, in both modes, so
+their scale does not change with swap_en. With swap_en low each photodiode
+stays in its own channel. With swap_en high the pair's first window is
+straight and its second crossed, and count_a is channel A's count in the
+first window plus channel B's in the second.
+
+swap is a flop on the rising edge. It moves at the rising edge before the
+falling edge at which the counters close a window, in the high half of the
+clock, when no packet moves, so the charge of each cycle goes to the channel
+that counts it. The window after reset, and the window after any change of
+``window`` or ``swap_en``, belongs to no pair, since the first still repays
+the charge drawn while the loop was held. A change is taken only at a pair's
+end, so a pair is always two equal windows, and valid marks complete pairs
+only (design review XR1). A run of fire cycles still open at a window's end
+counts against the window where it began: the pair's outputs wait until the
+run ends or passes 16 cycles, and a run that passes 16 flags the photodiode
+of every window that it touched (XR3). The integrator's residue at a swap,
+under one packet, is handed to the other photodiode, which limits a pair to
+about one count.
+
+.. list-table:: Ports of ``lakelight_dual_controller``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 5 MHz conversion clock
+   * - rst_n
+     - in
+     - 1
+     - reset, active low, asserted asynchronously and released in step with
+       the falling edge; every output is 0 during reset
+   * - decision_a, decision_b
+     - in
+     - 1
+     - DECA and DECB
+   * - swap_en
+     - in
+     - 1
+     - swap mode, taken at a pair's end
+   * - window
+     - in
+     - 2
+     - window length: 0 for 2^10, 1 for 2^12, 2 for 2^14, 3 for 2^16 cycles,
+       taken at a pair's end
+   * - fire_a, fire_b
+     - out
+     - 1
+     - DA and DB, each channel's decision flop at the falling edge through
+       its own buffer
+   * - swap
+     - out
+     - 1
+     - to SWAP, high in a pair's second window in swap mode
+   * - count_a, count_b
+     - out
+     - 17
+     - each photodiode's packets over the last complete pair; each window's
+       count saturates at 65,535
+   * - diff
+     - out
+     - 18, signed
+     - count_a - count_b
+   * - valid
+     - out
+     - 1
+     - one-cycle strobe when the counts, diff and the overrange flags load
+   * - overrange_a, overrange_b
+     - out
+     - 1
+     - a window of that photodiode's last pair held a run of more than 16
+       fire cycles in its channel, or a saturated count
+
+Characteristics of the dual converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The limits are the plan's. The transistor figures come from the ``dual``
+bench at the three corners in CI, and from the ``dual_match`` bench at tt
+with six mismatch samples, which ``make dual-match`` runs outside CI
+(design/dual_match.toml), because its six runs of 284 cycles do not fit in
+CI's half hour beside the converter's rows. Each channel is closed through
+the routed dual controller's decision path (benches/dual_decision_path.spice,
+written by the flow), and SWAP comes from its swap flop. Readings are counts
+plus residue, as for the single converter. The 8:1 ratio is read over a
+swapped pair of 64-cycle windows. In the crosstalk runs photodiode B converts
+1 uA over 128 cycles, and its reading is held against a run with A at 10 nA,
+the bottom of its range, which stands for B alone. A shorter window makes the
+figure depend on the measurement, because a decision that moves by one cycle
+between two runs shifts the reading by the spread of single packets' OUT
+steps about their mean: over 48 cycles the steady overload read 0.043% at tt,
+over 64 cycles 0.013%.
+
+CI_TABLE
+
+The first dual run to be timed, two 128-cycle windows after 28 cycles of
+reset and warm-up, took 9.1 CPU minutes on one thread at tt with the machine
+lightly loaded (``signoff sim``), about 1.7 times a single converter's
+cycle. With more ngspice processes than cores, as when every bench of the
+configuration started its runs at once, the same run took 14 CPU minutes in
+CI. The benches now share one slot a core among all their ngspice runs
+(lakelight/decks.py). CPU_BENCH
+
+The transistors read the 8:1 ratio about 0.05 to 0.1 points lower than the
+model through the swapped pair. The bench reads OUT 1 ns before the rising
+edge that ends the first window, and SWAP crosses the photodiodes about 3 ns
+after it, so A's 8 uA for those 4 ns lands in B's pair (32 fC in 51.2 pC of B's
+two windows), while the model swaps exactly at the edge. In the controller,
+whose windows change at the same edge, the charge is counted where the swap
+puts it.
+
+The six mismatch samples read the two channels apart by 0.03 to 0.57%, over
+the plan's 0.5% in one sample (signoff/pending). Each packet is
+Cref (VREF - V_os), and the OTA's input offset under mismatch (2.4 mV sigma
+at tt, ``loop`` bench with six samples) outweighs the Cref mismatch of about
+0.11% that the plan counted. Swap mode cancels both: the pairs agree within
+0.0054%. The dual converter draws 602 uA at tt with both channels at 8 uA,
+over the 500 uA of the specification's row for one converter, because it
+repeats the OTA of 280 uA (design review XR4, signoff/pending). The OTA at
+the dual's budget is its own step.
+
+.. figure:: ../plots/dual_swap_tt.png
+
+   Both channels through the swap at tt: photodiode A at 8 uA and B at 1 uA,
+   30 cycles before and after SWAP rises (extracted blocks with the swap
+   block and the wiring as schematic, ``dual`` bench at tt; ``make plots``).
+
+.. list-table:: Dual controller verification (benches ``dual_logic`` and ``dual_flow``)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Self-checking Icarus bench with the two-channel model (channel B's packet 0.3% larger than A's and its comparator offset different): known currents with swap off and on at 2^10 to 2^16 cycles, reset with light present at 2^10, windows and swap_en changed inside a pair and inside the restart window, a pair of 2^16 windows at 13 uA (131,070 counts, both flags), an 8-cycle 100 uA burst on A ending 2 cycles before a swap and before a pair's end, a 15 uA overload of one channel while the other converts, and rst_n released at both clock edges
+     - 255 checks, 0 failures
+   * - Reset test: every output bit X or Z at 111 checkpoints after rst_n falls and rises
+     - 0 unknown
+   * - Setup slack with 5% derate, ss_n40C_1v60 / ff_n40C_1v95
+     - 0.192 ns / 1.634 ns (the bound on clk fall to fire_b is the worst path)
+   * - Hold slack with 5% derate, slow / fast
+     - 0.235 ns / 0.167 ns (removal)
+   * - Detailed-route violations
+     - 0
+   * - Die
+     - 182.05 um x 182.05 um, 240 flip-flops
+
+The dual controller goes through the same flow script as the single one
+(flow/run.sh with flow/config_dual.mk and flow/lakelight_dual_controller.sdc),
+with the single controller's rules for each channel and a 10 ns bound from
+the rising edge to swap (flow/README.md). The planted fault
+tests/faults/dual_count_wrong_channel.patch takes count_a from the wrong
+channel in the swapped window and must fail dual_logic_failures.
 
 Layout
 ------
@@ -834,6 +1115,15 @@ Limitations
   under the 60 dB of the loop row, because the second stage's PMOS source
   leaves saturation. In conversion OUT stays near 1.0 V, where the gain there
   is 75.2 dB (doc/crossings.rst, signoff/pending).
+* The dual converter's channels differ by up to 0.57% with swap off under
+  mismatch, over the plan's 0.5%, because each packet carries the OTA's
+  input offset. Swap mode cancels it (signoff/pending, doc/failures.rst).
+* The dual converter draws 602 uA at tt, over the 500 uA of the
+  specification's supply row, until the OTA is redesigned at the dual's
+  budget (signoff/pending).
+* The dual converter is simulated from the drawn blocks with the swap block
+  and its top-level wiring as a schematic; it is not drawn as a macro, and
+  its whole-circuit benches were not run at the crossings.
 * The drawn comparator decides in up to 6.4 ns after CLK rises at ss, and at
   ss an added input offset of -0.15 mV makes a decision error at the 0.2 mV
   steps of its bench, as on the schematic (doc/failures.rst).

@@ -407,3 +407,70 @@ The phase drivers' edges passed 1 ns at ss
    (0.97 ns on the schematic), from about 7 to 10 fF of wiring on each output
    and the junctions of the split fingers. No row judges the edge, and the
    non-overlap stays above 7 ns. The sizing comment now says about 1 ns.
+
+Second channel
+--------------
+
+The channels' gains differ by the OTA's offset, not by Cref
+   With both photodiodes at 4 uA and swap off, six mismatch samples at tt
+   read the channels 0.03 to 0.57% apart (``dual_match``), over the plan's
+   0.5% in one sample, where the plan expected about 0.11% (one sigma) from
+   the Cref units alone. Each packet is Cref (VREF - V_os), because plate A
+   leaves VREF for a SUM that the OTA holds at its own offset, and the
+   offset under mismatch is 2.4 mV sigma at tt (``loop`` bench, six samples,
+   -1.8 to +4.0 mV), mostly from the NMOS mirror. Swap mode cancels it, and
+   the pairs agree within 0.0054%. The fix is an OTA with a larger mirror,
+   which belongs to the OTA's redesign at the dual's budget, so the row
+   channel_match stands in signoff/pending.
+
+The dual converter draws 602 uA
+   It repeats the OTA of 280 uA, so the dual draws 602 uA at tt with both
+   channels at 8 uA, against the 500 uA of the specification's row for one
+   converter (design review XR4). The row dual_supply_tt stands in
+   signoff/pending until the OTA at the dual's budget.
+
+CI took 46 minutes with the dual converter's rows
+   The first CI run with the dual's benches took 46.5 minutes on 8 cores, the
+   converter's rows 38 of them. Every bench started all its runs at once, so
+   about 40 ngspice processes shared the 8 cores and each run took half as
+   much CPU again as alone (a dual run of 284 cycles took 14 CPU minutes
+   against 9.1). Eight copies of one deck at once cost 5% more each than one
+   alone, in a trial outside the project. The benches now take one of as many
+   slots as there are cores for each ngspice run (lakelight/decks.py), the
+   dual's 8:1 ratio is read over two 64-cycle windows, the six mismatch runs
+   left CI for ``make dual-match``, and the dual bench removes the waveforms it
+   has read but the one that the datasheet's plot needs, since every planted
+   fault copies the build, which had grown to 1.6 GB.
+
+A 48-cycle crosstalk window read the measurement, not the crosstalk
+   With B at 1 uA over 48 cycles (3.6 packets), the steady overload read
+   0.043% at tt, over 64 cycles 0.013%, and over 128 cycles 0.007%. A decision
+   of B that moves by one cycle between the two runs changes the count by one
+   and the residue by one packet's OUT step, which differs from the mean step
+   of the window by a few tenths of a percent. The crosstalk runs use 128
+   cycles.
+
+Windows in sequence carried ngspice's own error into the crosstalk
+   The first crosstalk bench stepped A through 10 nA, 10 uA, a burst and a
+   steady overload in four 64-cycle windows of one run and compared B's
+   reading in each with the first. B's readings then differed by up to
+   0.017% at ss and 0.020% at ff, so overload_crosstalk missed at ff. At the
+   default tolerance ngspice holds OUT to about 100 uV, where 0.02% of B's
+   4.8 packets is 60 uV. Each case now has its own run with the same B, whose
+   numerical error follows B's own waveform, and the worst figure fell to
+   0.006% at ff.
+
+Moving the channel logic into its own module lost the fire buffers in the flow
+   Once the decision flop and its buffers sat in lakelight_channel, the flow
+   flattened their names to channel.fire_buffer and channel.count_buffer,
+   keep_buffers.tcl found no cell, the flow upsized fire_buffer and replaced
+   count_buffer by its own buffer, and the flow bench refused the netlist.
+   The flow's scripts now find the cells under the prefixed name or the bare
+   one, and the single controller's routed path was written again.
+
+A narrow middle clamp left charge in the swap paths
+   With the clamp nfets of the swap block at 0.42 um, about 400 aC moved
+   between the photodiode and a summing node at each swap, because the charge
+   that a clamp releases into the middle node as it opens did not balance
+   what the switches leave there as they open. At 1.1 um the two about
+   cancel (45 aC in the same sweep, which is not kept).

@@ -22,8 +22,8 @@ export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/keep_buffers.tcl
 export PRE_PDN_TCL = $(DESIGN_DIR)/release_buffers.tcl
 export POST_PDN_TCL = $(DESIGN_DIR)/keep_buffers.tcl
 
-# Sixty registers at 5 MHz need no 16x clock buffers, and every transistor on the decision
-# flop's clock branch is simulated in the whole-circuit benches.
+# A few hundred registers at 5 MHz need no 16x clock buffers, and every transistor on the clock
+# branches of the decision flops and the swap flop is simulated in the whole-circuit benches.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
 
 export CORE_UTILIZATION = 40

@@ -13,7 +13,7 @@ import numpy as np
 
 from . import measure, model
 from .decks import (FIRST_RISE, PERIOD, RESET_CYCLES, ROOT, WARMUP_CYCLES, environment, figures, loop_deck,
-                    simulate)
+                    simulate, sources)
 
 LINEARITY_POINTS = 25
 LINEARITY_CYCLES = 65536
@@ -27,17 +27,7 @@ DECK = """\
 .include "{root}/spice/lakelight.spice"
 .include "{root}/benches/{decision_path}.spice"
 
-* supply, reference and clock sources
-vsupply supply_source 0 {supply}
-rsupply supply_source vdd 1
-vreference reference_source 0 1.0
-rreference reference_source vref 10
-creference vref 0 100n
-vclock clock_source 0 pulse(0 {vdd} {clock_delay} 1n 1n 99n 200n)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 {reset_end} 0 {reset_rise} {vdd})
-rreset reset_source rst_n 50
-
+{sources}
 * photodiode model
 ipd in 0 {ipd}
 cpd in 0 1p
@@ -71,11 +61,8 @@ def write_deck(folder, name, ipd, cycles, supply=None, decision_path="decision_p
     output = folder / f"{name}.data"
     output.unlink(missing_ok=True)
     text = DECK.format(
-        name=name, ipd=source or ipd, ipd_na=ipd * 1e9, cycles=cycles, root=ROOT, vdd=vdd, supply=supply or vdd,
-        decision_path=decision_path,
-        header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-        clock_delay=FIRST_RISE - 0.5e-9, reset_end=FIRST_RISE + RESET_CYCLES * PERIOD - 1e-9,
-        reset_rise=FIRST_RISE + RESET_CYCLES * PERIOD,
+        name=name, ipd=source or ipd, ipd_na=ipd * 1e9, cycles=cycles, root=ROOT, sources=sources(vdd, supply),
+        decision_path=decision_path, header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
         stop=FIRST_RISE + edges * PERIOD - 50e-9, output=output)
     deck = folder / f"{name}.sp"
     deck.write_text(text)

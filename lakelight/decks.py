@@ -1,9 +1,12 @@
 """Writing and running the ngspice decks that the command benches and the model's block runs share."""
 
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 from pathlib import Path
 
 from . import measure
@@ -15,6 +18,18 @@ RESET_CYCLES = 2
 WARMUP_CYCLES = 26
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 MEASURED_AT = re.compile(r"\s+at=\s*\S+$")
+SOURCES = """\
+* supply, reference and clock sources
+vsupply supply_source 0 {supply}
+rsupply supply_source vdd 1
+vreference reference_source 0 1.0
+rreference reference_source vref 10
+creference vref 0 100n
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 1n 1n 99n 200n)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 {reset_end} 0 {reset_rise} {vdd})
+rreset reset_source rst_n 50
+"""
 
 
 def environment(name):
@@ -22,6 +37,13 @@ def environment(name):
     if not value:
         sys.exit(f"{name} is not set: this bench runs under signoff (signoff sim signoff/lakelight.toml BENCH)")
     return value
+
+
+def sources(vdd, supply=None):
+    """The whole-circuit benches' supply, reference, clock and reset sources, with the supply given or at vdd."""
+    return SOURCES.format(vdd=vdd, supply=supply or vdd, clock_delay=FIRST_RISE - 0.5e-9,
+                          reset_end=FIRST_RISE + RESET_CYCLES * PERIOD - 1e-9,
+                          reset_rise=FIRST_RISE + RESET_CYCLES * PERIOD)
 
 
 def corner_supply(deck):
@@ -32,19 +54,49 @@ def corner_supply(deck):
     return deck.replace(line, f".param vdd={environment('SIGNOFF_VDD')}\n")
 
 
+def free_slot():
+    """One of as many slot files as the machine has cores, locked, or None when every slot is taken.
+
+    Every bench of a configuration starts its runs at once, and with more ngspice processes than cores
+    each run took half as much CPU again, so all of them share these slots.
+    """
+    folder = Path(tempfile.gettempdir()) / "lakelight-ngspice-slots"
+    folder.mkdir(exist_ok=True)
+    for index in range(os.cpu_count() or 1):
+        handle = open(folder / str(index), "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            handle.close()
+    return None
+
+
 def simulate(runs):
-    """Start every run's ngspice at once and wait for all. Returns each deck's CPU seconds."""
-    started = {}
-    for deck, _ in runs:
-        log = deck.with_suffix(".log").open("w")
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
-        started[process.pid] = deck
-    cpu, failed = {}, []
-    while started:
-        pid, status, usage = os.wait4(-1, 0)
-        deck = started.pop(pid, None)
+    """Run every deck's ngspice, each as a slot comes free, and wait for all. Returns each deck's CPU seconds."""
+    waiting = [deck for deck, _ in runs]
+    started, cpu, failed = {}, {}, []
+    while waiting or started:
+        while waiting:
+            slot = free_slot()
+            if slot is None:
+                break
+            deck = waiting.pop(0)
+            log = deck.with_suffix(".log").open("w")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            started[process.pid] = (deck, slot)
+        if not started:
+            time.sleep(0.2)
+            continue
+        pid, status, usage = os.wait4(-1, os.WNOHANG if waiting else 0)
+        if pid == 0:
+            time.sleep(0.2)
+            continue
+        deck, slot = started.pop(pid, (None, None))
         if deck is None:
             continue
+        slot.close()
         cpu[deck] = usage.ru_utime + usage.ru_stime
         if not os.WIFEXITED(status) or os.WEXITSTATUS(status):
             failed.append(deck)

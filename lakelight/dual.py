@@ -13,15 +13,16 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model
-from .decks import FIRST_RISE, PERIOD, RESET_CYCLES, ROOT, WARMUP_CYCLES, environment, simulate
+from .decks import FIRST_RISE, PERIOD, RESET_CYCLES, ROOT, WARMUP_CYCLES, environment, simulate, sources
 
 FIRST = RESET_CYCLES + WARMUP_CYCLES
 WINDOW_CYCLES = 128
-SUPPLY_CYCLES = 30
+RATIO_CYCLES = 64
+SUPPLY_CYCLES = 10
 SIGNALS = ("clk", "da", "db", "outa", "outb", "vref", "supply", "swap", "fireba", "firebb", "dumpa", "dumpb")
-# PR1's burst: 100 uA for 12 cycles, from cycle 20 of its window
+# PR1's burst: 100 uA for 12 cycles from cycle 20 of its window, which the recovery leaves by about cycle 54
 BURST = (100e-6, 20, 12)
-CROSSTALK_CYCLES = 64
+CROSSTALK_CYCLES = 128
 
 DECK = """\
 * lakelight dual {name}
@@ -30,17 +31,7 @@ DECK = """\
 .include "{root}/spice/lakelight_dual.spice"
 .include "{root}/benches/dual_decision_path.spice"
 
-* supply, reference and clock sources
-vsupply supply_source 0 {vdd}
-rsupply supply_source vdd 1
-vreference reference_source 0 1.0
-rreference reference_source vref 10
-creference vref 0 100n
-vclock clock_source 0 pulse(0 {vdd} {clock_delay} 1n 1n 99n 200n)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 {reset_end} 0 {reset_rise} {vdd})
-rreset reset_source rst_n 50
-vswap swap_source 0 {swap}
+{sources}vswap swap_source 0 {swap}
 rswap swap_source swap_next 50
 
 * photodiode models
@@ -126,10 +117,9 @@ def write_deck(folder, name, run):
     output = folder / f"{name}.data"
     output.unlink(missing_ok=True)
     text = DECK.format(
-        name=name, root=ROOT, vdd=vdd, header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-        ipd_a=photodiode_a(run), ipd_b=f"{run.ipd_b:.6g}", swap=swap_source(run, vdd),
-        clock_delay=FIRST_RISE - 0.5e-9, reset_end=FIRST_RISE + RESET_CYCLES * PERIOD - 1e-9,
-        reset_rise=FIRST_RISE + RESET_CYCLES * PERIOD, stop=FIRST_RISE + edges * PERIOD - 50e-9, output=output)
+        name=name, root=ROOT, sources=sources(vdd), header=environment("SIGNOFF_HEADER"),
+        netlist=environment("SIGNOFF_NETLIST"), ipd_a=photodiode_a(run), ipd_b=f"{run.ipd_b:.6g}",
+        swap=swap_source(run, vdd), stop=FIRST_RISE + edges * PERIOD - 50e-9, output=output)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     return deck, output
@@ -245,10 +235,12 @@ def corners():
 
     B converts 1 uA in each crosstalk run, over the same window, and A at 10 nA, the bottom of its range, stands
     for B alone. Separate runs with the same B keep ngspice's own error, about 100 uV on OUT at the default
-    tolerance, out of the comparison, where windows in sequence in one run carried it into B's reading.
+    tolerance, out of the comparison, where windows in sequence in one run carried it into B's reading. The
+    window is 128 cycles, about 9.5 packets of B, because a decision that moves by one cycle between two runs
+    shifts a reading by the spread of single packets' OUT steps about their mean.
     """
     runs = {
-        "ratio": Run([8e-6, 8e-6], 1e-6, swapped=True),
+        "ratio": Run([8e-6, 8e-6], 1e-6, swapped=True, cycles=RATIO_CYCLES),
         "alone": Run([10e-9], 1e-6, cycles=CROSSTALK_CYCLES),
         "loud": Run([10e-6], 1e-6, cycles=CROSSTALK_CYCLES),
         "burst": Run([1e-6], 1e-6, cycles=CROSSTALK_CYCLES, burst_window=0),
@@ -267,7 +259,7 @@ def corners():
     values = model.finished_parameters(folder, blocks, loads)
     model.print_parameters(values)
     program = model.compile_model(folder, values, dual=values)
-    readings = model.run_dual_model(program, 8e-6, 1e-6, WINDOW_CYCLES, swapped=True)
+    readings = model.run_dual_model(program, 8e-6, 1e-6, RATIO_CYCLES, swapped=True)
     model_ratio = ((readings["a", 0].packets + readings["b", 1].packets)
                    / (readings["b", 0].packets + readings["a", 1].packets))
     print(f"dual_model_ratio_8_to_1 = {model_ratio:.6g}")
@@ -279,6 +271,11 @@ def corners():
     print(f"supply_ua = {results['supply'].supply * 1e6:.6g}")
     print(f"wrong_decisions = {sum(result.wrong for result in results.values())}")
     print_cpu(results)
+
+    # every planted fault copies the build, so only the ratio run's waveform, which make plots reads, is kept
+    for name in runs:
+        if name != "ratio":
+            (folder / f"{name}.data").unlink()
 
 
 def main():

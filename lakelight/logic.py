@@ -77,7 +77,7 @@ def compile_bench(bench, files, folder):
     compile_log = folder / f"{bench.name}.compile.log"
 
     with compile_log.open("w") as stream:
-        command = ["iverilog", "-g2012", *DEFINES, "-o", str(program), *map(str, files)]
+        command = ["iverilog", "-g2012", *DEFINES, "-I", str(ROOT / "benches"), "-o", str(program), *map(str, files)]
         if subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode:
             raise LogicError(f"{bench.name}: iverilog failed; see {compile_log}")
     return program

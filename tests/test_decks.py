@@ -50,3 +50,16 @@ def test_schematic_core_has_no_parasitics():
 def test_netlist_without_the_core():
     with pytest.raises(measure.MeasureError, match="no subcircuit lakelight_core"):
         decks.core_parasitics(".subckt other A B\nC1 A B 1f\n.ends\n")
+
+
+def test_slots_are_as_many_as_cores(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks.tempfile, "gettempdir", lambda: str(tmp_path))
+    monkeypatch.setattr(decks.os, "cpu_count", lambda: 2)
+    first, second = decks.free_slot(), decks.free_slot()
+    assert first is not None and second is not None
+    assert decks.free_slot() is None
+    second.close()
+    third = decks.free_slot()
+    assert third is not None
+    first.close()
+    third.close()

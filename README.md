@@ -27,6 +27,11 @@ light. The middle node of the S_fire T-switch is clamped to VSS while it is open
 so the device that touches SUM never sees a drain-source voltage and cannot leak
 into the summing node when hot.
 
+A second photodiode channel, lakelight_dual, shares the bias, VREF and CLK,
+repeats the core, the comparator and the phases, and crosses the two
+photodiodes between its channels at every window boundary in swap mode, so
+the channels' gain mismatch cancels (section Dual converter below).
+
 ## Results
 
 The table follows doc/datasheet.rst, which gives every figure with its
@@ -106,8 +111,10 @@ the extractions, and `make compare` runs the 8:1 ratio on the extracted macro
 beside the core-only converter at the three corners. `make plots` runs the
 benches behind the datasheet's curves and writes the PNGs in plots/. `make
 crossings` runs the block benches at the crossings of the specification's
-ranges and the whole-circuit cases of doc/crossings.rst. compare, coupling
-and crossings are not part of CI, and their results are recorded in the
+ranges and the whole-circuit cases of doc/crossings.rst. `make dual-match`
+runs the dual converter's six mismatch samples (channel_match and
+swap_match, design/dual_match.toml). compare, coupling, crossings and
+dual-match are not part of CI, and their results are recorded in the
 datasheet.
 
 The project needs `signoff`, the sign-off command installed on these machines,
@@ -125,7 +132,7 @@ signoff/ and then pytest:
 | lakelight_comparator.toml | analog | the drawn comparator: DRC, LVS, extraction, comparator_errors |
 | lakelight_phases.toml | analog | the drawn phases: DRC, LVS, extraction, nonoverlap |
 | lakelight_macro.toml | analog | the assembled macro: DRC, LVS, extraction, the LEF abstract, macro_ratio, the planted fault fire_dump_crossed |
-| lakelight.toml | models | every row of the specification and the project's own rows on the extracted blocks and macro, the model, the controller, and the other planted faults |
+| lakelight.toml | models | every row of the specification and the project's own rows on the extracted blocks and macro, the model, the controller, the swap block, the dual converter and its controller, and the other planted faults |
 
 Only a last line of SIGNOFF PASS is signed off. While rows stand in
 signoff/pending the verdict is SIGNOFF OPEN.
@@ -168,19 +175,64 @@ flow/README.md has the commands):
 
 | | ss_n40C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| CLK fall to D in ngspice, routed path | 2.325 ns | 1.002 ns |
-| D settled before P2 moves, in ngspice | 6.640 ns | 3.834 ns |
-| fire path in OpenSTA before the derate | 2.562 ns | 0.922 ns |
-| ratio, OpenSTA to ngspice | 1.102 | 0.920 |
-| allowed by fire_margin, delay + margin - 1 ns, in OpenSTA | 8.78 ns | 3.53 ns |
-| allowed by fire_delay, 3 ns, in OpenSTA | 3.31 ns | 2.76 ns |
+| CLK fall to D in ngspice, routed path | 2.314 ns | 0.997 ns |
+| D settled before P2 moves, in ngspice | 6.649 ns | 3.839 ns |
+| fire path in OpenSTA before the derate | 2.549 ns | 0.918 ns |
+| ratio, OpenSTA to ngspice | 1.102 | 0.921 |
+| allowed by fire_margin, delay + margin - 1 ns, in OpenSTA | 8.77 ns | 3.53 ns |
+| allowed by fire_delay, 3 ns, in OpenSTA | 3.30 ns | 2.76 ns |
 | bound in the SDC | 3.29 ns | 2.74 ns |
 
 fire_delay is the tighter row at both corners and sets the bound, rounded
-down from a run of the macro before its blocks were final. Two earlier
+down from a run of the macro before its blocks were final. The figures are
+from the CI run after the channel logic moved into rtl/lakelight_channel.sv,
+which routed the path again (the macro bench of lakelight_macro.toml and the
+flow bench). Two earlier
 conversions would have let a routed path through with too much delay: the
 stand-in path's ratio (doc/design_review.rst, MR1), and the fire_timing
 bench's, whose kit cells carry no wiring (doc/failures.rst).
+
+## Dual converter
+
+spice/lakelight_dual.spice tracks a second photodiode against the first, for
+example a shielded one whose dark current follows the monitor's, so that the
+laser controller reads their difference. It shares the bias, VREF and CLK,
+repeats the core, the comparator and the phases, and puts the swap block
+(spice/lakelight_swap.spice) between the photodiodes and the two summing
+nodes. Each swap path is a T-switch like S_fire, whose middle node is
+clamped to VSS while it is open, so an overloaded channel's summing node
+draws from VSS and never from the other channel. The dual is simulated from
+the drawn blocks' extractions, with the swap block and the top-level wiring
+as a schematic, and each channel is closed through the routed dual
+controller's decision path (benches/dual_decision_path.spice). It is not
+drawn as a macro.
+
+rtl/lakelight_dual_controller.sv instantiates the single controller's channel
+logic (rtl/lakelight_channel.sv) twice. A pair is two windows of equal
+length, and each photodiode's count is its sum over the last pair, in both
+modes. With swap_en high the pair's second window is crossed, so each
+photodiode passes through both channels and their gain mismatch cancels. swap
+moves at the rising edge before the falling edge that closes a window, in the
+high half of the clock, when no packet moves. The window after reset, and
+after a change of window or swap_en, belongs to no pair; a change is taken at
+a pair's end only, and valid marks complete pairs.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 5 MHz conversion clock |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released in step with the falling clock edge; every output is 0 during reset |
+| decision_a, decision_b | in | 1 | DECA and DECB, the comparators' latched decisions |
+| swap_en | in | 1 | swap mode, taken at a pair's end |
+| window | in | 2 | window length: 0 for 2^10, 1 for 2^12, 2 for 2^14, 3 for 2^16 cycles, taken at a pair's end |
+| fire_a, fire_b | out | 1 | DA and DB, each channel's decision flop at the falling edge, through its own buffer |
+| swap | out | 1 | SWAP of lakelight_dual: high crosses photodiode A into channel B and B into A |
+| count_a, count_b | out | 17 | each photodiode's packets over the last complete pair |
+| diff | out | 18, signed | count_a - count_b |
+| valid | out | 1 | one-cycle strobe when the counts, diff and overrange flags load |
+| overrange_a, overrange_b | out | 1 | a window of that photodiode's last pair held a run of more than 16 fire cycles in its channel, or a saturated count |
+
+doc/datasheet.rst, section Dual converter, gives the swap block's figures,
+the modes and every figure of the dual's rows with its run.
 
 ## Layout of the repository
 
@@ -189,10 +241,10 @@ bench's, whose kit cells carry no wiring (doc/failures.rst).
 | spice/ | one hand-written subcircuit a block: bias, OTA, DAC, core, comparator, phases, top level |
 | benches/ | ngspice testbenches, the model's block decks, the controller's Icarus benches, and the routed decision path |
 | layout/ | one klayout.db script a drawn block, the script that assembles the macro, their shared device-drawing module, the LEF script, and the merge of the extracted fingers |
-| rtl/ | the conversion controller |
-| model/ | the real-number model and its runner |
-| flow/ | the controller's OpenROAD flow configuration, SDC and timing scripts |
-| lakelight/ | the residue-corrected measurement, the command benches, the model's block runs and the demo |
+| rtl/ | the single and dual conversion controllers and the channel logic they share |
+| model/ | the real-number model, its two-channel form, and their runners |
+| flow/ | both controllers' OpenROAD flow configurations, SDCs and timing scripts |
+| lakelight/ | the residue-corrected measurement, the command benches of the single and dual converters, the model's block runs and the demo |
 | design/ | gm/ID tables, the plot scripts, the coupling and comparison scripts, and the configurations of the crossing and comparison runs |
 | signoff/ | the six configurations, the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs, and planted faults |
@@ -209,7 +261,10 @@ bench's, whose kit cells carry no wiring (doc/failures.rst).
 | lakelight_comparator | VDD VSS INP INN CLK Q | StrongARM with kickback cancellation and a NAND SR latch | layout/lakelight_comparator.py, 42.7 um x 43.5 um, 1,858 um2 |
 | lakelight_phases | VDD VSS CLK D P1 P1B FIRE FIREB DUMP | clock buffer, non-overlapping phases with poly RC delays, D gating, switch drivers | layout/lakelight_phases.py, 52.02 um x 28.26 um, 1,470 um2 |
 | lakelight | VDD VSS VREF IN CLK DEC D | top level; DEC is the comparator's decision, D the controller's flopped decision | layout/lakelight.py, 175.5 um x 298.35 um, 52,360 um2 |
-| lakelight_controller | clk rst_n decision fire count valid overrange | decision flop, reset synchroniser and window counter | synthesised and routed, 95.5 um x 95.5 um |
+| lakelight_swap | VDD VSS INA INB SUMA SUMB SWAP | four T-switches with their middle nodes clamped to VSS while open, and break-before-make drivers, for the dual converter | schematic |
+| lakelight_dual | VDD VSS VREF INA INB CLK SWAP DECA DECB DA DB | dual converter: one bias, the swap block, and two of core, comparator and phases | schematic top level of the drawn blocks |
+| lakelight_controller | clk rst_n decision fire count valid overrange | reset synchroniser, window timer and one lakelight_channel (rtl/lakelight_channel.sv: decision flop, window count, run of fire cycles) | synthesised and routed, 95.4 um x 95.4 um |
+| lakelight_dual_controller | see Dual converter | reset synchroniser, window timer, pairing and swap, two lakelight_channel | synthesised and routed, 182.05 um x 182.05 um |
 
 The areas are the figures CELL.area_um2 of `signoff run` on each block's
 configuration.
