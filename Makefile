@@ -7,9 +7,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_cold_rc_typical,ff_hot_low_supply,ss_rc_low,ff_rc_high
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-# With one bench a core, the sixth offset sample waited for a ratio run and ended 8 minutes after
-# the rest, so the converter's configuration starts half as many benches again as there are cores.
-MODEL_JOBS ?= $(shell echo $$(( $(JOBS) * 3 / 2 )))
+# The benches' ngspice runs share one slot a core (lakelight/decks.py), so the converter's configuration
+# can start twice as many benches as there are cores. signoff shares the jobs among the planted faults,
+# and the ratio fault needs three to run its corners side by side.
+MODEL_JOBS ?= $(shell echo $$(( $(JOBS) * 2 )))
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all setup build test signoff pytest demo plots gmid layout extract lef coupling compare crossings dual-match clean
