@@ -13,7 +13,9 @@ resistor. The analog macro holds a beta-multiplier bias with start-up, the
 core (OTA, charge-packet DAC and Cint), the comparator and the phase
 generator, each drawn, and is assembled as a hard macro of 175.5 um x
 298.35 um with a LEF abstract. The controller is synthesised and routed by
-the PDK's OpenROAD flow.
+the PDK's OpenROAD flow. A dual converter tracks a second photodiode against
+the first, swapping the photodiodes between its two channels (section Dual
+converter).
 
 Every figure below names its source: the real-number model, the schematic, or
 an extracted layout (a block alone, or the whole macro). The command that
@@ -161,8 +163,8 @@ nearest its limit, with its corner.
      - Bench
    * - 8 uA to 1 uA ratio error, 250 cycles, counts plus residue
      - 0.5% at tt, 1% at every corner
-     - 0.054%
-     - 0.056% (ss)
+     - 0.055%
+     - 0.058% (ss)
      - extracted macro
      - ``ratio``
    * - Supply current in conversion at 8 uA
@@ -174,7 +176,7 @@ nearest its limit, with its corner.
    * - Offset at 85 C: intercept of the 100 nA and 1 uA readings, 200 cycles each, 6 mismatch samples
      - 5 nA (stretch 1 nA)
      - 
-     - -0.024 to 0.040 nA
+     - -0.026 to 0.043 nA
      - extracted macro, mismatch
      - ``offset``
    * - Integrator loop gain at DC, packet connected and not, OUT at 0.6, 1.0 and 1.4 V
@@ -203,14 +205,14 @@ nearest its limit, with its corner.
      - ``linearity``
    * - Model against transistors on the 8:1 ratio
      - 0.5%
-     - 0.0030%
-     - 0.0034% (ff)
+     - 0.0038%
+     - 0.0038% (tt)
      - model and extracted macro
      - ``ratio``
    * - Model's ratio error less the transistors' (project row)
      - 0.01 points
-     - 0.0030
-     - 0.0034 (ff)
+     - 0.0038
+     - 0.0038 (tt)
      - model and extracted macro
      - ``ratio``
    * - Controller bench, failed checks
@@ -228,13 +230,13 @@ nearest its limit, with its corner.
    * - Controller setup slack, 5% derate, slow and fast
      - 0 ns
      - 
-     - 0.600 ns (slow), 1.772 ns (fast)
+     - 0.614 ns (slow), 1.776 ns (fast)
      - routed
      - ``flow``
    * - Controller hold slack, 5% derate, slow and fast
      - 0 ns
      - 
-     - 0.277 ns (slow), 0.161 ns (fast)
+     - 0.214 ns (slow), 0.160 ns (fast)
      - routed
      - ``flow``
    * - Detailed-route violations
@@ -251,8 +253,8 @@ nearest its limit, with its corner.
      - ``rearm``
    * - CLK fall to D through the routed decision path, kit cells from their SPICE netlist (project row)
      - 3 ns
-     - 1.07 ns
-     - 1.74 ns (ss)
+     - 1.06 ns
+     - 1.73 ns (ss)
      - extracted macro
      - ``ratio``
    * - D settled before FIREB or DUMP moves, the same (project row)
@@ -263,14 +265,14 @@ nearest its limit, with its corner.
      - ``ratio``
    * - CLK fall to D, kit cells extracted from their layout (project row)
      - 3 ns
-     - 1.38 ns
-     - 2.33 ns (ss)
+     - 1.37 ns
+     - 2.31 ns (ss)
      - extracted macro
      - ``macro`` (lakelight_macro.toml)
    * - D settled before FIREB or DUMP moves, the same (project row)
      - 1 ns
      - 4.73 ns
-     - 3.83 ns (ff)
+     - 3.84 ns (ff)
      - extracted macro
      - ``macro`` (lakelight_macro.toml)
    * - 8 uA to 1 uA ratio error over 30 cycles (project row)
@@ -517,21 +519,21 @@ drops the term and must fail model_error.
      - ss
      - ff
    * - Transistors: ratio error (signed)
-     - -0.0539%
-     - -0.0562%
-     - -0.0507%
+     - -0.0547%
+     - -0.0579%
+     - -0.0502%
    * - Model: ratio error (signed)
      - -0.0509%
      - -0.0548%
      - -0.0474%
    * - model_diff_pct
-     - 0.0030%
-     - 0.0014%
-     - 0.0034%
+     - 0.0038%
+     - 0.0031%
+     - 0.0028%
    * - model_error_diff_points
-     - 0.0030
-     - 0.0014
-     - 0.0034
+     - 0.0038
+     - 0.0031
+     - 0.0028
    * - SUM when S_fire opens at 8 uA, transistors
      - -0.458 mV
      - -0.520 mV
@@ -769,8 +771,8 @@ both photodiodes and both summing nodes sit at VSS, so an open path sees no
 voltage and leaks nothing. An overloaded channel pulls its summing node to
 about -0.4 V and down to its junctions at about -0.7 V. The open paths that
 touch it then draw from VSS through their clamped middle node, never from the
-other channel (design review XR2). Break-before-make logic keeps the old pair
-open and its clamps closed before the new pair closes, in both directions.
+other channel (design review XR2). Break-before-make logic opens the old pair
+and closes its clamps before the new pair closes, in both directions.
 The photodiode floats during the break and hands its charge to the new
 summing node. The switches are 0.42 um wide, for the least channel charge and
 junction on SUM; their 4.6 kOhm at tt lifts a photodiode at 10 uA by 46 mV,
@@ -933,7 +935,76 @@ between two runs shifts the reading by the spread of single packets' OUT
 steps about their mean: over 48 cycles the steady overload read 0.043% at tt,
 over 64 cycles 0.013%.
 
-CI_TABLE
+.. list-table:: The dual converter (``signoff run`` in CI, ``dual`` bench, and ``make dual-match``)
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Figure
+     - Limit (plan)
+     - tt
+     - ss
+     - ff
+     - Source
+   * - 8 uA to 1 uA ratio of the two photodiodes through a swapped pair of 64-cycle windows, error from 8
+     - 0.5%
+     - 0.202%
+     - 0.240%
+     - 0.167%
+     - extracted blocks, ``dual``
+   * - Two-channel model against the transistors on that ratio
+     - 0.5%
+     - 0.151%
+     - 0.185%
+     - 0.120%
+     - model and extracted blocks, ``dual``
+   * - Crosstalk: B at 1 uA with A at 10 uA against A at 10 nA, 128 cycles
+     - 0.02% of B's reading
+     - 0.0005%
+     - 0.0016%
+     - 0.0007%
+     - extracted blocks, ``dual``
+   * - Overload crosstalk, the worse of A at 15 uA and of A at 1 uA with a 12-cycle 100 uA burst
+     - 0.02% of B's reading
+     - 0.0069% (15 uA)
+     - 0.0003% (15 uA)
+     - 0.0022% (15 uA)
+     - extracted blocks, ``dual``
+   * - Supply current, both channels at 8 uA
+     - 500 uA at tt (missed)
+     - 602 uA
+     - 406 uA
+     - 896 uA
+     - extracted blocks, ``dual``
+   * - CLK fall to D, both channels' routed paths (kit cells as SPICE)
+     - 3 ns
+     - 1.23 ns
+     - 2.01 ns
+     - 0.92 ns
+     - extracted blocks, ``dual``
+   * - D settled before P2 moves, both channels
+     - 1 ns
+     - 5.00 ns
+     - 7.10 ns
+     - 4.01 ns
+     - extracted blocks, ``dual``
+   * - Decisions against OUT beyond 2 mV, every run and channel
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted blocks, ``dual``
+   * - Channel match: both at 4 uA, swap off, 128 cycles, six mismatch samples
+     - 0.5%
+     - 0.027 to 0.570% (missed in sample 1)
+     -
+     -
+     - extracted blocks, mismatch, ``make dual-match``
+   * - Swap match: the two photodiodes' pairs, the same runs
+     - 0.02%
+     - 0.0007 to 0.0054%
+     -
+     -
+     - extracted blocks, mismatch, ``make dual-match``
 
 The first dual run to be timed, two 128-cycle windows after 28 cycles of
 reset and warm-up, took 9.1 CPU minutes on one thread at tt with the machine
@@ -941,7 +1012,9 @@ lightly loaded (``signoff sim``), about 1.7 times a single converter's
 cycle. With more ngspice processes than cores, as when every bench of the
 configuration started its runs at once, the same run took 14 CPU minutes in
 CI. The benches now share one slot a core among all their ngspice runs
-(lakelight/decks.py). CPU_BENCH
+(lakelight/decks.py). In CI each of the ``dual`` bench's six runs at a corner
+took 1.4 (the supply's 38 cycles) to 6.1 CPU minutes, about 28 CPU minutes a
+corner.
 
 The transistors read the 8:1 ratio about 0.05 to 0.1 points lower than the
 model through the swapped pair. The bench reads OUT 1 ns before the rising

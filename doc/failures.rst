@@ -442,6 +442,15 @@ CI took 46 minutes with the dual converter's rows
    has read but the one that the datasheet's plot needs, since every planted
    fault copies the build, which had grown to 1.6 GB.
 
+Runs that waited for a slot were lost to subprocess's own reaping
+   With the slots in place, a planted fault's ratio bench stopped with "No
+   child processes". The runner kept only each run's process id, and
+   Python's subprocess module reaps the finished children of Popen objects
+   that were dropped whenever it starts another process, so a run that ended
+   before a later one started was never seen by wait4. The runner now keeps
+   each Popen object until it has reaped it (tests/test_decks.py starts more
+   quick runs than slots).
+
 A 48-cycle crosstalk window read the measurement, not the crosstalk
    With B at 1 uA over 48 cycles (3.6 packets), the steady overload read
    0.043% at tt, over 64 cycles 0.013%, and over 128 cycles 0.007%. A decision

@@ -83,9 +83,11 @@ def simulate(runs):
                 break
             deck = waiting.pop(0)
             log = deck.with_suffix(".log").open("w")
+            # The Popen object is kept, because subprocess reaps the children of dropped ones
+            # whenever it starts another, and wait4 would then lose them.
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
                                        stderr=subprocess.STDOUT)
-            started[process.pid] = (deck, slot)
+            started[process.pid] = (deck, slot, process)
         if not started:
             time.sleep(0.2)
             continue
@@ -93,9 +95,10 @@ def simulate(runs):
         if pid == 0:
             time.sleep(0.2)
             continue
-        deck, slot = started.pop(pid, (None, None))
+        deck, slot, process = started.pop(pid, (None, None, None))
         if deck is None:
             continue
+        process.returncode = os.waitstatus_to_exitcode(status)
         slot.close()
         cpu[deck] = usage.ru_utime + usage.ru_stime
         if not os.WIFEXITED(status) or os.WEXITSTATUS(status):

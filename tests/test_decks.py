@@ -63,3 +63,36 @@ def test_slots_are_as_many_as_cores(tmp_path, monkeypatch):
     assert third is not None
     first.close()
     third.close()
+
+
+def test_runs_that_wait_for_a_slot_all_finish(tmp_path, monkeypatch):
+    # more decks than slots, each run quick, so later runs start after earlier ones have ended
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text("#!/bin/sh\nsleep 0.1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{decks.os.environ['PATH']}")
+    monkeypatch.setattr(decks.tempfile, "gettempdir", lambda: str(tmp_path))
+    monkeypatch.setattr(decks.os, "cpu_count", lambda: 2)
+    runs = []
+    for index in range(6):
+        deck = tmp_path / f"run_{index}.sp"
+        deck.write_text("* empty\n")
+        runs.append((deck, None))
+    cpu = decks.simulate(runs)
+    assert sorted(cpu) == sorted(deck for deck, _ in runs)
+
+
+def test_a_failed_run_fails_the_bench(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text("#!/bin/sh\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{decks.os.environ['PATH']}")
+    monkeypatch.setattr(decks.tempfile, "gettempdir", lambda: str(tmp_path))
+    deck = tmp_path / "run.sp"
+    deck.write_text("* empty\n")
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        decks.simulate([(deck, None)])

@@ -48,24 +48,25 @@ on Magic's extraction:
 | core loads | the loop's open copy of the core, built from its cells and carrying the core's extracted wiring |
 | model | the real-number model, with its parameters from block runs on the extracted blocks at the same corner |
 | routed | the controller after the OpenROAD flow |
+| dual | the dual converter: the extracted bias and two of each other drawn block, with the swap block and the top-level wiring as schematic, each channel through the routed dual controller's decision path |
 
 | Quantity | Limit | tt | Worst | View | Bench |
 |---|---|---|---|---|---|
-| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | 0.054% | 0.056% (ss) | macro | ratio |
+| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | 0.055% | 0.058% (ss) | macro | ratio |
 | Supply current at 8 uA | 500 uA at tt | 311 uA | 462 uA (ff) | macro | ratio |
-| Offset at 85 C, 6 mismatch samples | 5 nA (stretch 1 nA) |  | -0.024 to 0.040 nA | macro | offset |
+| Offset at 85 C, 6 mismatch samples | 5 nA (stretch 1 nA) |  | -0.026 to 0.043 nA | macro | offset |
 | Integrator loop gain at DC | 60 dB | 79.3 dB | 72.0 dB (ss, OUT at 1.4 V) | core loads | loop |
 | Phase margin, packet on and off | 55 deg | 78.4 deg | 71.6 deg (ff) | core loads | loop |
 | Bias start-up error at 30 us | 2% | 0.0016% | 0.0024% (ss) | bias | startup |
 | INL in % of 10 uA, 10 nA to 10 uA | 0.1% (stretch 0.03%) | 0.019% | 0.020% (ss) | model | linearity |
-| Model against transistors on the ratio | 0.5% | 0.0030% | 0.0034% (ff) | model, macro | ratio |
-| Model's ratio error less the transistors' | 0.01 points (project) | 0.0030 | 0.0034 (ff) | model, macro | ratio |
+| Model against transistors on the ratio | 0.5% | 0.0038% | 0.0038% (tt) | model, macro | ratio |
+| Model's ratio error less the transistors' | 0.01 points (project) | 0.0038 | 0.0038 (tt) | model, macro | ratio |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  | Icarus | logic |
-| Controller setup slack, 5% derate | 0 ns |  | 0.600 ns slow, 1.772 ns fast | routed | flow |
-| Controller hold slack, 5% derate | 0 ns |  | 0.277 ns slow, 0.161 ns fast | routed | flow |
+| Controller setup slack, 5% derate | 0 ns |  | 0.614 ns slow, 1.776 ns fast | routed | flow |
+| Controller hold slack, 5% derate | 0 ns |  | 0.214 ns slow, 0.160 ns fast | routed | flow |
 | Detailed-route violations | 0 | 0 |  | routed | flow |
 | Bias error 20 us after a supply dip | 2% (project) | 0.0002% | 0.0003% (ss) | bias | rearm |
-| CLK fall to D, routed decision path | 3 ns (project) | 1.07 ns | 1.74 ns (ss) | macro, kit cells as SPICE | ratio |
+| CLK fall to D, routed decision path | 3 ns (project) | 1.06 ns | 1.73 ns (ss) | macro, kit cells as SPICE | ratio |
 | D settled before P2 moves | 1 ns (project) | 5.04 ns | 4.05 ns (ff) | macro, kit cells as SPICE | ratio |
 | Decisions against OUT beyond 2 mV | 0 (project) | 0 | 0 | macro | ratio |
 | Packet growth, 10 uA against 10 nA | 0.1% (project) | 0.075% | 0.080% (ss) | core | core |
@@ -73,15 +74,30 @@ on Magic's extraction:
 | Comparator decision errors at 0.2 mV, soft source | 0 (project) | 0 | 0 | comparator | comparator (lakelight_comparator.toml) |
 | Non-overlap of the phases, 100 fF loads | 2 ns (project) | 7.75 ns | 7.30 ns (ss) | phases | phases (lakelight_phases.toml) |
 | 8:1 ratio error over 30 cycles | 1% (project) | 0.078% | 0.078% (tt) | macro | macro (lakelight_macro.toml) |
-| CLK fall to D with extracted kit cells | 3 ns (project) | 1.38 ns | 2.33 ns (ss) | macro | macro (lakelight_macro.toml) |
-| D settled before P2 moves, extracted kit cells | 1 ns (project) | 4.73 ns | 3.83 ns (ff) | macro | macro (lakelight_macro.toml) |
+| CLK fall to D with extracted kit cells | 3 ns (project) | 1.37 ns | 2.31 ns (ss) | macro | macro (lakelight_macro.toml) |
+| D settled before P2 moves, extracted kit cells | 1 ns (project) | 4.73 ns | 3.84 ns (ff) | macro | macro (lakelight_macro.toml) |
 | Packet kick at SUM, 10 uA | 56 mV (plan, missed) | 91 mV | 102 mV (ff) | core | core |
 | Noise in a window at 10 uA | none | 0.046 counts rms | 0.053 counts rms (ff) | .noise estimate | noise |
 | DRC (KLayout and Magic), LVS | no error, match | pass |  | every drawn block and the macro | every configuration |
 | LEF abstract of the macro | signoff's lef check | pass |  | macro | lakelight_macro.toml |
+| Dual 8:1 ratio error through a swapped pair of 64-cycle windows | 0.5% (plan) | 0.20% | 0.24% (ss) | dual | dual |
+| Two-channel model against the transistors on that ratio | 0.5% (plan) | 0.15% | 0.19% (ss) | model, dual | dual |
+| Crosstalk into B at 1 uA with A at 10 uA | 0.02% (plan) | 0.0005% | 0.0016% (ss) | dual | dual |
+| Crosstalk into B at 1 uA with A at 15 uA or a 100 uA burst | 0.02% (plan) | 0.0069% | 0.0069% (tt) | dual | dual |
+| Dual supply current, both channels at 8 uA | 500 uA at tt (missed) | 602 uA | 896 uA (ff) | dual | dual |
+| Dual CLK fall to D, both channels | 3 ns (plan) | 1.23 ns | 2.01 ns (ss) | dual, kit cells as SPICE | dual |
+| Dual D settled before P2 moves | 1 ns (plan) | 5.00 ns | 4.01 ns (ff) | dual, kit cells as SPICE | dual |
+| Channel match with swap off, six mismatch samples | 0.5% (plan) |  | 0.57% (missed) | dual | dual_match, make dual-match |
+| Swap match, the same samples | 0.02% (plan) |  | 0.0054% | dual | dual_match, make dual-match |
+| Swap block break before make | 1 ns (plan) | 1.78 ns | 1.71 ns (ff) | schematic | swap |
+| Current drawn from B's summing node with A's at -0.4 and -0.6 V | 20 pA (plan) | 0.002 pA | 0.71 pA (ff) | schematic | swap |
+| Dual controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  | Icarus | dual_logic |
+| Dual controller setup slack, 5% derate | 0 ns |  | 0.192 ns slow, 1.634 ns fast | routed | dual_flow |
+| Dual controller hold slack, 5% derate | 0 ns |  | 0.235 ns slow, 0.167 ns fast | routed | dual_flow |
+| Dual controller detailed-route violations | 0 | 0 |  | routed | dual_flow |
 
 The real-number model agrees with the extracted transistors on the 8:1 ratio
-error within 0.0014 to 0.0034 points. Its packet carries SUM's lag behind the
+error within 0.0028 to 0.0038 points. Its packet carries SUM's lag behind the
 ramp, (I_pd/Cint)/wt, and the charge that plate A's 22 fF of coupling to OUT
 picks up while OUT ramps, which the extraction found. The decision path's
 kit cells are simulated from the kit's SPICE netlist in the converter's
