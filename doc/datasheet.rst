@@ -900,7 +900,7 @@ about one count.
    * - count_a, count_b
      - out
      - 17
-     - each photodiode's packets over the last complete pair; each window's
+     - each photodiode's packets over the last complete pair, each window's
        count saturates at 65,535
    * - diff
      - out
@@ -1025,7 +1025,8 @@ whose windows change at the same edge, the charge is counted where the swap
 puts it.
 
 The six mismatch samples read the two channels apart by 0.03 to 0.57%, over
-the plan's 0.5% in one sample (signoff/pending). Each packet is
+the plan's 0.5% in one sample, so ``make dual-match`` ends with an error
+(signoff/pending). Each packet is
 Cref (VREF - V_os), and the OTA's input offset under mismatch (2.4 mV sigma
 at tt, ``loop`` bench with six samples) outweighs the Cref mismatch of about
 0.11% that the plan counted. Swap mode cancels both: the pairs agree within
@@ -1038,7 +1039,9 @@ the dual's budget is its own step.
 
    Both channels through the swap at tt: photodiode A at 8 uA and B at 1 uA,
    30 cycles before and after SWAP rises (extracted blocks with the swap
-   block and the wiring as schematic, ``dual`` bench at tt; ``make plots``).
+   block and the wiring as schematic). design/plots.py drew it from the
+   ``dual`` bench's ratio run at tt in CI. ``make plots`` draws it from
+   ``signoff sim`` of the same bench.
 
 .. list-table:: Dual controller verification (benches ``dual_logic`` and ``dual_flow``)
    :header-rows: 1
@@ -1195,8 +1198,12 @@ Limitations
   specification's supply row, until the OTA is redesigned at the dual's
   budget (signoff/pending).
 * The dual converter is simulated from the drawn blocks with the swap block
-  and its top-level wiring as a schematic; it is not drawn as a macro, and
+  and its top-level wiring as a schematic. It is not drawn as a macro, and
   its whole-circuit benches were not run at the crossings.
+* The dual's decision paths take 2.01 ns from CLK fall to D at ss with the
+  kit cells as SPICE, against 3 ns. They were not simulated with the cells
+  extracted from their layout. The single path reads 1.34 times longer that
+  way, which would put the dual's near 2.7 ns (flow/README.md).
 * The drawn comparator decides in up to 6.4 ns after CLK rises at ss, and at
   ss an added input offset of -0.15 mV makes a decision error at the 0.2 mV
   steps of its bench, as on the schematic (doc/failures.rst).

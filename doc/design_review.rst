@@ -475,9 +475,9 @@ configuration. XR4's row is not met and stands in signoff/pending.
        runs), the macro's configuration holds one short row, the comparison
        with the core-only figures is a recorded make target, every extracted
        block's fingers are merged, and one dual run is timed first.
-     - CI's wall time in a fresh clone, recorded in the README. The first
-       run with the dual's rows took 46.5 minutes; the fixes that followed
-       are in doc/failures.rst. The mismatch runs of channel_match and
+     - CI's wall time in a fresh clone, recorded in the README: 27.8
+       minutes on 8 cores. The first run with the dual's rows took 46.5
+       minutes, and the fixes that followed are in doc/failures.rst. The mismatch runs of channel_match and
        swap_match did not fit and run in ``make dual-match`` outside CI
        (signoff/pending). One dual run of 284 cycles was timed first at 9.1
        CPU minutes.

@@ -105,11 +105,12 @@ configuration and from their extracted layout in the macro's, which makes
 the path about 0.6 ns slower at ss, so the macro's configuration holds the
 fire timing to the same limits (doc/failures.rst).
 
-The last three CI runs (`.ci/run` in a fresh clone with an empty HOME, on 8
-cores) passed in 16.5, 16.9 and 17.4 minutes, with the same figures. In the
-second, the converter's
-configuration took 12.8 minutes (rows 8.7 minutes, planted faults 4.1), and
-the builds, the five configurations of kind analog and pytest the rest.
+The last CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
+passed in 27.8 minutes. In the converter's configuration the rows took 23.2
+minutes and the planted faults 4.0, and the five configurations of kind
+analog ran beside it. The run before it, with the same figures, took 27.6 minutes and
+failed on the crash of a planted fault's bench that the last run's fix
+mended (doc/failures.rst). The figures of the tables come from the last run.
 
 ## Use
 
@@ -230,8 +231,8 @@ modes. With swap_en high the pair's second window is crossed, so each
 photodiode passes through both channels and their gain mismatch cancels. swap
 moves at the rising edge before the falling edge that closes a window, in the
 high half of the clock, when no packet moves. The window after reset, and
-after a change of window or swap_en, belongs to no pair; a change is taken at
-a pair's end only, and valid marks complete pairs.
+the window after a change of window or swap_en, belongs to no pair. A change
+is taken only at a pair's end, and valid marks complete pairs.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -255,13 +256,13 @@ the modes and every figure of the dual's rows with its run.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: bias, OTA, DAC, core, comparator, phases, top level |
-| benches/ | ngspice testbenches, the model's block decks, the controller's Icarus benches, and the routed decision path |
+| benches/ | ngspice testbenches, the model's block decks, the controllers' Icarus benches, and the routed decision paths |
 | layout/ | one klayout.db script a drawn block, the script that assembles the macro, their shared device-drawing module, the LEF script, and the merge of the extracted fingers |
 | rtl/ | the single and dual conversion controllers and the channel logic they share |
 | model/ | the real-number model, its two-channel form, and their runners |
 | flow/ | both controllers' OpenROAD flow configurations, SDCs and timing scripts |
 | lakelight/ | the residue-corrected measurement, the command benches of the single and dual converters, the model's block runs and the demo |
-| design/ | gm/ID tables, the plot scripts, the coupling and comparison scripts, and the configurations of the crossing and comparison runs |
+| design/ | gm/ID tables, the plot scripts, the coupling and comparison scripts, and the configurations of the crossing, comparison and dual mismatch runs |
 | signoff/ | the six configurations, the locked limits, and the pending list |
 | tests/ | pytest cases, their inputs, and planted faults |
 | doc/ | datasheet, design review, design failures, crossings |

@@ -217,9 +217,11 @@ then a leaf buffer), so each fire path is about 0.4 ns longer than the single
 controller's at the slow corner. Note that the flow's own repair, which holds
 both corners to the tighter bound of 2.74 ns, ends with fire_b 0.295 ns short
 after global routing. Timed at each corner with its own bound, both fire paths
-pass. Scaled by the single routed path's ratio of 1.102, 2.951 ns in OpenSTA
-is about 2.68 ns in ngspice at ss, within fire_delay's 3 ns, but this has not
-been simulated on a dual macro.
+pass. The dual bench reads the slowest channel's path at 2.01 ns at ss in
+ngspice with the kit cells as SPICE (row dual_fire_delay, 3 ns). With the
+cells extracted from their layout, as the macro bench reads the single path
+(2.31 ns against 1.73 ns as SPICE), the dual path was not simulated, and the
+same factor would put it near 2.7 ns.
 
 ### Routed dual decision path
 
