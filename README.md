@@ -111,6 +111,8 @@ minutes and the planted faults 4.0, and the five configurations of kind
 analog ran beside it. The run before it, with the same figures, took 27.6 minutes and
 failed on the crash of a planted fault's bench that the last run's fix
 mended (doc/failures.rst). The figures of the tables come from the last run.
+The run used about 220 CPU minutes, so on 2 cores it would take close to two
+hours; that was not tried.
 
 ## Use
 
