@@ -778,7 +778,7 @@ summing node. The switches are 0.42 um wide, for the least channel charge and
 junction on SUM; their 4.6 kOhm at tt lifts a photodiode at 10 uA by 46 mV,
 which loses 46 pA (5 ppm) through its shunt.
 
-.. list-table:: Swap block alone (schematic, ``swap`` bench, each summing node held by an ideal integrator of the bench)
+.. list-table:: Swap block alone (schematic, ``swap`` bench in ``signoff run`` in CI, each summing node held by an ideal integrator of the bench)
    :header-rows: 1
 
    * - Figure
@@ -1200,6 +1200,18 @@ Limitations
 * The dual converter is simulated from the drawn blocks with the swap block
   and its top-level wiring as a schematic. It is not drawn as a macro, and
   its whole-circuit benches were not run at the crossings.
+* Under mismatch the two paths of one photodiode differ in resistance, so a
+  single swap moves 1 to 5 fC (0.05 to 0.24% of a cycle's charge at 10 uA)
+  from one summing node to the other, and the swap back returns it. It
+  cancels within a pair only where each settling, about 25 ns, falls in the
+  window that it belongs to (10 mismatch samples of the ``swap`` bench at
+  tt, a scratch run outside the project).
+* In an overload a closed swap path sees about 2.7 V from gate to channel at
+  ff, with VDD at 1.98 V and the channel at -0.6 to -0.72 V, as S_fire
+  already does. It was not checked against the devices' reliability limits.
+* The dual controller's bench has no forced runs of 16 and 17 cycles, so the
+  planted fault run_limit_inclusive in the shared channel logic is caught by
+  the single controller's bench alone.
 * The dual's decision paths take 2.01 ns from CLK fall to D at ss with the
   kit cells as SPICE, against 3 ns. They were not simulated with the cells
   extracted from their layout. The single path reads 1.34 times longer that
