@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 MODEL_JOBS ?= $(shell echo $$(( $(JOBS) * 2 )))
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all setup build test signoff pytest demo plots gmid layout extract lef coupling compare crossings dual-match clean
+.PHONY: all setup build test antenna signoff pytest demo plots gmid layout extract lef coupling compare crossings dual-match clean
 
 all: build
 
@@ -39,6 +39,24 @@ lef: layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lakelight_lef.tcl > build/lef/lakelight_lef.log 2>&1 || { cat build/lef/lakelight_lef.log; exit 1; }
 	@test -s build/lef/lakelight.lef || { cat build/lef/lakelight_lef.log; exit 1; }
 
+# Magic's antenna check of the drawn macro, which signoff's DRC leaves out
+# Magic prints no total, so the lines of its debug output that report a violation are counted. A log with an
+# error (a GDS read while the layout is rewritten) or without the check's closing line or the marker count fails.
+# Magic's stdin is closed because a script error would otherwise leave it waiting at its prompt.
+antenna:
+	@command -v magic > /dev/null || { echo "antenna: magic not found"; exit 1; }
+	@test -s build/layout/lakelight.gds || { echo "antenna: build/layout/lakelight.gds missing"; exit 1; }
+	@rm -rf build/antenna; mkdir -p build/antenna
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lakelight_antenna.tcl < /dev/null > build/antenna/lakelight_antenna.log 2>&1 || { cat build/antenna/lakelight_antenna.log; exit 1; }
+	@log=build/antenna/lakelight_antenna.log; \
+	markers=$$(sed -n 's/^antenna markers: \([0-9][0-9]*\)$$/\1/p' $$log); \
+	if grep -q '^Error' $$log || ! grep -q '^antennacheck finished' $$log || [ -z "$$markers" ]; then cat $$log; echo "antenna: Magic reported an error or did not finish"; exit 1; fi; \
+	count=$$(grep -c '^Antenna violation detected' $$log); \
+	grep -A3 '^Antenna violation detected' $$log; \
+	echo "antenna violations: $$count"; \
+	if [ $$count -eq 0 ] && [ $$markers -ne 0 ]; then echo "antenna: $$markers markers but no violation line"; exit 1; fi; \
+	[ $$count -eq 0 ]
+
 # top-level coupling of the switching lines into IN and OUT, from the macro's extraction less the blocks' own
 coupling: extract
 	$(PYTHON) design/coupling.py build/extracted
@@ -46,7 +64,7 @@ coupling: extract
 gmid:
 	$(PYTHON) design/gmid.py --out build/gmid
 
-test: build signoff pytest
+test: build antenna signoff pytest
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -102,10 +102,11 @@ cdump_10na dump_10na 0 20f
 set num_threads=1
 save v(out_10ua) v(in_10ua) v(vref_10ua) v(xcore_10ua.xdac.plate_a)
 save v(out_10na) v(in_10na) v(vref_10na) v(xcore_10na.xdac.plate_a)
-tran 0.1n 1.41u 0 0.1n
+tran 0.1n 1.5u 0 0.1n
 
 * two warm-up cycles, then one period of the 10 uA pattern
-* OUT is read 5 ns after the clock edge that ends each cycle. One nanosecond before that edge the loop still rings from the fire switch's opening, about 50 uV on OUT.
+* OUT is read 80 ns into each cycle, once P1's edge has died away on SUM. Read 12.5 ns after the fire switch opens, the loop's ringing left
+* a few microvolts on OUT that differed between 10 uA and 10 nA and moved packet_growth by up to 0.03%.
 compose fires_10ua values 1 1 0 1 1
 let out_shift_10ua = v(out_10ua) - 1
 let out_shift_10na = v(out_10na) - 1
@@ -123,8 +124,8 @@ let dump_cycles_10na = 0
 let cycle = 2
 while cycle < 7
   let begin = cycle*200n
-  let previous = begin + 5n
-  let read = begin + 205n
+  let previous = begin + 80n
+  let read = begin + 280n
   meas tran out_before_10ua find out_shift_10ua at=$&previous
   meas tran out_after_10ua find out_shift_10ua at=$&read
   meas tran out_before_10na find out_shift_10na at=$&previous
@@ -175,6 +176,9 @@ end
 let step_10ua_mv = 1e3*(dump_step_10ua/(5 - fire_cycles_10ua) - fire_step_10ua/fire_cycles_10ua)
 let step_10na_mv = 1e3*(dump_step_10na/dump_cycles_10na - fire_step_10na)
 let packet_growth_pct = 100*abs(step_10ua_mv/step_10na_mv - 1)
+* packet at 10 nA in pC: 10 uA brings 2 pC a cycle, which the dump cycles' own step measures against cint
+let ramp_10ua_mv = 1e3*dump_step_10ua/(5 - fire_cycles_10ua)
+let packet_pc = 2*step_10na_mv/ramp_10ua_mv
 let sref_settle_pct = 100*shortfall
 let kick_mv = 1e3*kick
 let sum_p2_end_mv = 1e3*sum_end_10ua/fire_cycles_10ua
@@ -182,6 +186,7 @@ let sum_p2_end_10na_mv = 1e3*sum_end_10na
 echo "step_10na_mv = $&step_10na_mv"
 echo "step_10ua_mv = $&step_10ua_mv"
 echo "packet_growth_pct = $&packet_growth_pct"
+echo "packet_pc = $&packet_pc"
 echo "sref_settle_pct = $&sref_settle_pct"
 echo "kick_mv = $&kick_mv"
 echo "sum_p2_end_mv = $&sum_p2_end_mv"

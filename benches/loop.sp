@@ -87,8 +87,8 @@ foreach state 1 0
   if pm_deg > 180
     let pm_deg = pm_deg - 360
   end
-  * nominal cint, 40 pF
-  let cint_wt_ms = 40p*2*pi*ota_unity*1e3
+  * nominal cint, 80 pF
+  let cint_wt_ms = 80p*2*pi*ota_unity*1e3
   echo "packet = $state"
   echo "pm_deg = $&pm_deg"
   echo "cint_wt_ms = $&cint_wt_ms"
@@ -105,6 +105,11 @@ foreach target 0.6 1.4
   op
   let level_v = v(load)
   echo "level_v = $&level_v"
+  * the output source's saturation voltage against what the output leaves it
+  let xm7_vdsat_v = abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])
+  let xm7_vds_v = abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vds])
+  echo "xm7_vdsat_v = $&xm7_vdsat_v"
+  echo "xm7_vds_v = $&xm7_vds_v"
   ac dec 5 1m 1
   let ota_db = db(-v(drive)/v(sum))
   meas ac gain_db find ota_db at=1m

@@ -16,7 +16,7 @@ Xbias bias_vdd 0 vbp lakelight_bias
 
 * ota load, inputs on ground
 Xota vdd 0 0 0 out vbp lakelight_ota
-Cout out 0 40p
+Cout out 0 80p
 
 * no device inside the bias is probed, because an extracted bias has its devices renumbered
 .save i(Vbias)

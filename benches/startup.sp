@@ -12,7 +12,7 @@ Xbias bias_vdd 0 vbp lakelight_bias
 
 * ota load, inputs on ground
 Xota vdd 0 0 0 out vbp lakelight_ota
-Cout out 0 40p
+Cout out 0 80p
 
 * one vbp unit with its drain at half the supply
 XMunit unit vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

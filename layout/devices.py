@@ -4,7 +4,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "met5": (72, 20), "capm": (89, 44), "capm2": (97, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "rpm": (86, 20), "polyres": (66, 13), "lvtn": (125, 44), "prbndry": (235, 4),
 }
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
@@ -225,3 +225,17 @@ class Canvas:
         self.box("met4", x, y, x + size, y + size)
         if plate:
             self.box("met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
+
+    def mim2(self, x, y, size):
+        """A square cap_mim_m3_2 unit over met4: capm2 with its via4 field to a met5 top plate.
+
+        The via4 cuts sit between those of a cap_mim_m3_1 unit of the same size and place drawn by mim.
+        """
+        self.box("capm2", x, y, x + size, y + size)
+        count = int((size - 0.8) / 1.5) + 1
+        offset = (size - (count - 1) * 1.5) / 2 + 0.75
+        cuts = [offset + k * 3.0 for k in range(count) if offset + k * 3.0 <= size - 0.6]
+        for a in cuts:
+            for b in cuts:
+                self.square("via4", x + a, y + b, 0.8)
+        self.box("met5", x, y, x + size, y + size)

@@ -10,7 +10,7 @@ layout.dbu = 0.001
 top = layout.create_cell("lakelight_core")
 canvas = Canvas(layout, top)
 box, square, label, via = canvas.box, canvas.square, canvas.label, canvas.via
-guarded, mim = canvas.guarded, canvas.mim
+guarded, mim, mim2 = canvas.guarded, canvas.mim, canvas.mim2
 
 
 # routing: met2 buses run out to met3 columns, which drop to met2 rails
@@ -53,7 +53,7 @@ def block(start, nets, step=0.9):
 
 # mim units
 
-UNIT, PITCH = 24.85, 26.85
+UNIT, PITCH, REF = 24.85, 26.85, 24.15
 
 
 def build(path):
@@ -61,38 +61,42 @@ def build(path):
     base = 13.0
 
     # miller resistor: first at the lower head, zero at the upper
-    rx, ry = 12.0, base + 2.0
-    canvas.resistor(rx, ry, 0.69, 2.0)
+    rx, ry, rz = 12.0, base + 2.0, 6.0
+    canvas.resistor(rx, ry, 0.69, rz)
     via(rx + 0.345, ry + 0.6, "met1", "met3")
     column("first", rx + 0.345, ry + 0.6)
-    via(rx + 0.345, ry + 6.2, "met1", "met4")
+    via(rx + 0.345, ry + rz + 4.2, "met1", "met4")
 
     # miller capacitor: zero on the top plate, OUT on the bottom plate
-    cx, cy = 1.5, ry + 10.0
-    mim(cx, cy, 24.0)
-    box("met4", rx + 0.045, ry + 6.2, rx + 0.645, cy + 1.0)
+    cx, cy, cc = 1.5, ry + rz + 8.0, 23.0
+    mim(cx, cy, cc)
+    box("met4", rx + 0.045, ry + rz + 4.2, rx + 0.645, cy + 1.0)
 
-    # pmos: output source and tail, in n-well on VDD
-    pmos_x = cx + 24.0 + 6.0
+    # pmos: output source and its diode at the end of one row, tail and the diode's feed, in n-well on VDD
+    pmos_x = cx + cc + 6.0
     left = block(pmos_x - 2.0, ["VBP", "OUT"], -0.9)
-    box("met3", cx + 24.0, cy + 2.0, left["OUT"] + 0.2, cy + 3.0)
+    box("met3", cx + cc, cy + 2.0, left["OUT"] + 0.2, cy + 3.0)
     column("OUT", left["OUT"], cy + 2.5)
     out_vdd = ["VDD", "OUT"] * 10 + ["VDD"]
-    tail_vdd = ["VDD", "tail"] * 8 + ["VDD"]
+    tail_vdd = ["VDD", "tail"] * 5 + ["VDD", "down"]
     pmos, pmos_ring = guarded(pmos_x, base, [
-        ("p", 4.0, 1.0, ["VBP"] * 20, out_vdd, ["VBP"], ["OUT", "VDD"]),
-        ("p", 4.0, 1.0, ["VBP"] * 20, out_vdd, ["VBP"], ["OUT", "VDD"]),
-        ("p", 4.0, 1.0, ["VBP"] * 16, tail_vdd, ["VBP"], ["tail", "VDD"]),
+        ("p", 4.0, 1.0, ["VBP"] * 11, tail_vdd, ["VBP"], ["tail", "VDD", "down"]),
+        ("p", 8.0, 1.0, ["gate7"] * 15, ["VDD", "OUT"] * 6 + ["VDD", "gate7", "VDD", "gate7"], ["gate7"],
+         ["OUT", "gate7", "VDD"]),
+        ("p", 8.0, 1.0, ["gate7"] * 20, out_vdd, ["gate7"], ["OUT", "VDD"]),
+        ("p", 8.0, 1.0, ["gate7"] * 20, out_vdd, ["gate7"], ["OUT", "VDD"]),
+        ("p", 8.0, 1.0, ["gate7"] * 20, out_vdd, ["gate7"], ["OUT", "VDD"]),
     ], "n")
-    right = block(pmos_ring[2] + 1.0, ["VDD", "tail", "OUT"])
+    right = block(pmos_ring[2] + 1.0, ["VDD", "tail", "OUT", "gate7", "down"])
     hook(pmos, left | right, pmos_ring, "VDD")
 
-    # nmos: second stage below, interdigitated mirror above
-    nmos_x = right["OUT"] + 1.0
+    # nmos: second stage below, interdigitated mirror, then the diode's mirror
+    nmos_x = right["down"] + 1.0
     mirror = ["mirror", "VSS", "first", "VSS", "mirror"]
     nmos, nmos_ring = guarded(nmos_x, base, [
-        ("n", 8.0, 1.0, ["first"] * 10, ["VSS", "OUT"] * 5 + ["VSS"], ["first"], ["OUT", "VSS"]),
-        ("n", 8.0, 1.0, ["mirror"] * 4, mirror, ["mirror"], ["mirror", "first", "VSS"]),
+        ("n", 4.8, 1.0, ["first"] * 8, ["VSS", "OUT"] * 4 + ["VSS"], ["first"], ["OUT", "VSS"]),
+        ("n", 4.0, 1.0, ["mirror"] * 4, mirror, ["mirror"], ["mirror", "first", "VSS"]),
+        ("n", 2.0, 1.0, ["down"] * 2, ["down", "VSS", "gate7"], ["down"], ["down", "gate7", "VSS"]),
     ], "p")
     middle = block(nmos_ring[2] + 1.0, ["VSS", "first", "mirror", "tail", "VDD"])
     hook(nmos, right | middle, nmos_ring, "VSS")
@@ -104,15 +108,15 @@ def build(path):
     lower = ["tail", "tail", "first", "tail", "mirror", "tail", "tail"]
     gates = ["IN", "VSS", "tail"]
     pair, pair_ring = guarded(pair_x, base, [
-        ("p", 20.0, 0.5, ["tail", "VSS", "VSS", "IN", "IN", "tail"], lower, gates, ["tail", "mirror", "first"]),
-        ("p", 20.0, 0.5, ["tail", "IN", "IN", "VSS", "VSS", "tail"], upper, gates, ["tail", "mirror", "first"]),
+        ("p", 20.0, 1.0, ["tail", "VSS", "VSS", "IN", "IN", "tail"], lower, gates, ["tail", "mirror", "first"]),
+        ("p", 20.0, 1.0, ["tail", "IN", "IN", "VSS", "VSS", "tail"], upper, gates, ["tail", "mirror", "first"]),
     ], "n")
 
     # sum: one met3 column from the pair's gates and the fire switch up to the array, between two VSS shields
     sum_x = grid(pair_ring[2] + 2.5)
     hook(pair, middle | {"IN": sum_x})
     tie(pair_ring, "VDD", middle["VDD"])
-    array_y = grid(pair_ring[3] + 6.0)
+    array_y = grid(max(pair_ring[3], pmos_ring[3], nmos_ring[3]) + 6.0)
     for side in (-1.2, 1.2):
         column("VSS", sum_x + side, base, array_y - 2.0)
 
@@ -125,7 +129,6 @@ def build(path):
     ], "p")
     dac = block(switch_ring[2] + 1.0, ["middle", "VSS", "plate_a", "FIRE", "FIREB", "DUMP"])
     hook(switches, dac | {"IN": sum_x}, switch_ring, "VSS")
-    column("IN", sum_x, array_y)
 
     # s_ref: lvt pfet in its own n-well on VREF
     ref_x = dac["DUMP"] + 2.0
@@ -137,69 +140,80 @@ def build(path):
     via(ports["P1"], 0.3, "met2", "met3")
     column("P1", ports["P1"], 0.3, 4.0)
 
-    # capacitor array: cref in the centre, dummies on the other diagonal, cint around them on one sum plate
-    role = {(2, 2): "cref", (3, 3): "cref", (2, 3): "dummy", (3, 2): "dummy"}
+    # capacitor array: cint as stacked pairs on a met4 sum plate, with out on the met3 plate below and met5 above
+    # cref sits in the right column over the switches, a dummy above it, on a met3 plate of its own on VSS
+    # cref's met4 plates stay off met5, whose out plate would otherwise couple into every packet
+    role = {(0, 5): "cref", (1, 5): "cref", (2, 5): "dummy", (3, 5): "dummy"}
     array_x = 1.0
     corner = lambda r, c: (array_x + c * PITCH, array_y + r * PITCH)
-    centre = lambda r, c: (corner(r, c)[0] + UNIT / 2, corner(r, c)[1] + UNIT / 2)
-    vss_x = corner(3, 2)[0] + 4.0
-    lifts = [centre(2, 2), centre(3, 3), (vss_x, centre(3, 2)[1])]
-    for r in range(6):
-        for c in range(6):
-            mim(*corner(r, c), UNIT, plate=False, clear=lifts)
-    span = 6 * PITCH - 2.0
-    plate = db.Region(db.Box(*[round(v * 1000) for v in (array_x - 0.14, array_y - 0.14, array_x + span + 0.14, array_y + span + 0.14)]))
-    inner = db.Box(*[round(v * 1000) for v in (array_x + 2 * PITCH, array_y + 2 * PITCH, array_x + 4 * PITCH - 2.0, array_y + 4 * PITCH - 2.0)])
-    plate -= db.Region(inner.enlarged(1860, 1860))
-    top.shapes(canvas.index["met3"]).insert(plate)
-    top.shapes(canvas.index["met3"]).insert(inner.enlarged(140, 140))
-    for r in range(6):
-        for c in range(6):
-            x, y = corner(r, c)
-            if (r, c) in role:
-                continue
-            if c < 5 and (r, c + 1) not in role:
-                box("met4", x + UNIT, y + UNIT / 2 - 2.0, x + PITCH, y + UNIT / 2 + 2.0)
-            if r < 5 and (r + 1, c) not in role:
-                box("met4", x + UNIT / 2 - 2.0, y + UNIT, x + UNIT / 2 + 2.0, y + PITCH)
-
-    # dummy top plates tie down to the VSS plate in the centre gap
-    for (r, c), (near, far, cuts) in (((2, 3), (-0.8, 0.0, -0.45)), ((3, 2), (UNIT, UNIT + 0.8, UNIT + 0.45))):
+    cint = [(r, c) for r in range(6) for c in range(6) if (r, c) not in role]
+    grow = lambda x1, y1, x2, y2, d: db.Box(*[round(v * 1000) for v in (x1 - d, y1 - d, x2 + d, y2 + d)])
+    unit_box = lambda r, c, d: grow(*corner(r, c), corner(r, c)[0] + UNIT, corner(r, c)[1] + UNIT, d)
+    inset = (UNIT - REF) / 2
+    for r, c in cint:
         x, y = corner(r, c)
-        box("met4", x + near, y + 2.0, x + far, y + UNIT - 2.0)
-        for k in range(int(UNIT - 5.0) + 1):
-            square("via3", x + cuts, y + 2.5 + k, 0.2)
+        mim(x, y, UNIT, plate=False)
+        mim2(x, y, UNIT)
+    for (r, c), kind in role.items():
+        x, y = corner(r, c)
+        if kind == "cref":
+            mim(x + inset, y + inset, REF, plate=False)
+        else:
+            mim(x, y, UNIT, plate=False)
 
-    # met5 out of the centre: plate_a over a dummy and out across two cint units, VSS from the other dummy
-    # plate_a crosses as little of OUT as it can, because its coupling to OUT adds charge that follows OUT's step in a fire
-    land = array_y - 4.0
+    # one plate per net: out on met3 and met5, sum on met4, each over the cint units and their gaps
+    span = 6 * PITCH - 2.0
+    top_y = array_y + span
+    cint_region = db.Region()
+    for r, c in cint:
+        cint_region.insert(unit_box(r, c, 1.0))
+    cint_region.merge()
+    side = grow(corner(0, 5)[0], array_y, corner(3, 5)[0] + UNIT, corner(3, 5)[1] + UNIT, 0)
+    out_plate = (db.Region(grow(array_x, array_y, array_x + span, top_y + 4.0, 0.14)) -
+                 db.Region(side.enlarged(1860, 1860)))
+    top.shapes(canvas.index["met3"]).insert(out_plate)
+    sum_plate = (cint_region & db.Region(grow(array_x, array_y, array_x + span, top_y, 0.14))) - db.Region(side.enlarged(1860, 1860))
+    top.shapes(canvas.index["met4"]).insert(sum_plate)
+    top.shapes(canvas.index["met5"]).insert(
+        db.Region(grow(array_x, array_y, array_x + span, top_y + 4.0, 0)) - db.Region(side.enlarged(3000, 3000)))
+    vss_plate = db.Region(side.enlarged(140, 140))
+    vss_plate.insert(grow(corner(0, 5)[0] + UNIT, array_y, corner(0, 5)[0] + UNIT + 1.0, corner(3, 5)[1] + UNIT, 0.14))
+    vss_plate.insert(grow(corner(0, 5)[0] + UNIT - 4.0, array_y - 6.0, corner(0, 5)[0] + UNIT - 1.0, array_y, 0))
+    top.shapes(canvas.index["met3"]).insert(vss_plate.merged())
+
+    # out: met5 down to the met3 plate along the array's upper edge, clear of every capm2
+    for k in range(int((span - 4.0) / 6.0) + 1):
+        via(array_x + 2.0 + k * 6.0, top_y + 2.6, "met3", "met5")
+
+    # cref's two plates joined across their gap, and the dummies' top plates tied down to VSS beside them
+    x, y = corner(0, 5)
+    box("met4", x + inset + 4.0, y + inset + REF - 1.0, x + inset + REF - 4.0, y + PITCH + inset + 1.0)
+    for r in (2, 3):
+        x, y = corner(r, 5)
+        box("met4", x + UNIT, y + 2.0, x + UNIT + 0.8, y + UNIT - 2.0)
+        for k in range(int(UNIT - 5.0) + 1):
+            square("via3", x + UNIT + 0.45, y + 2.5 + k, 0.2)
+    vss_x = corner(0, 5)[0] + UNIT - 2.5
+    column("VSS", vss_x, rails["VSS"], array_y - 5.0)
+
+    # plate_a: from its switch column under the array across to cref's lower plate on met4
     plate_x = dac["plate_a"]
-    edge = array_x + span + 1.6
-    (x1, y1), (x2, y2) = centre(2, 2), centre(3, 3)
-    for x, y in ((x1, y1), (x2, y2)):
-        via(x, y, "met4", "met5")
-    box("met5", x1 - 1.0, y1 - 0.8, x2 + 0.8, y1 + 0.8)
-    box("met5", x2 - 0.8, y1 - 0.8, x2 + 0.8, y2 + 0.8)
-    box("met5", x2 - 0.8, y2 - 0.8, edge + 0.8, y2 + 0.8)
-    box("met5", edge - 0.8, land - 0.8, edge + 0.8, y2 + 0.8)
-    box("met5", plate_x - 1.0, land - 0.8, edge + 0.8, land + 0.8)
-    via(plate_x, land, "met4", "met5")
+    land = array_y - 3.0
+    lift_x = corner(0, 5)[0] + inset + 3.0
     top_of = max(y for (net, x), ys in columns.items() if net == "plate_a" for y in ys)
     via(plate_x, top_of, "met3", "met4")
-    box("met4", plate_x - 0.3, top_of, plate_x + 0.3, land)
+    box("met4", plate_x - 0.3, top_of, plate_x + 0.3, land + 0.3)
+    box("met4", plate_x - 0.3, land - 0.3, lift_x + 0.3, land + 0.3)
+    box("met4", lift_x - 0.3, land - 0.3, lift_x + 0.3, array_y + inset + 1.0)
 
-    via(vss_x, centre(3, 2)[1], "met4", "met5")
-    box("met5", vss_x - 1.0, land - 1.0, vss_x + 1.0, centre(3, 2)[1] + 1.0)
-    via(vss_x, land, "met4", "met5")
-    box("met4", vss_x - 0.3, rails["VSS"], vss_x + 0.3, land)
-    via(vss_x, rails["VSS"], "met2", "met4")
-    column("VSS", vss_x, rails["VSS"])
+    # sum: the met3 column ends short of the array and lifts to the sum plate
+    column("IN", sum_x, array_y - 2.0)
+    via(sum_x, array_y - 2.0, "met3", "met4")
+    box("met4", sum_x - 0.5, array_y - 2.5, sum_x + 0.5, array_y)
 
-    # OUT: cint top plates down to the output column beside the miller capacitor
+    # OUT: the output column runs up into the met3 plate
     out_x = left["OUT"]
-    out_top = max(y for (net, x), ys in columns.items() if net == "OUT" and x == out_x for y in ys)
-    via(out_x, out_top, "met3", "met4")
-    box("met4", out_x - 0.3, out_top, out_x + 0.3, array_y + 1.0)
+    column("OUT", out_x, array_y)
 
     # columns, rails and ports
     reach = {net: [] for net in rails}
@@ -216,7 +230,7 @@ def build(path):
         box("met2", 0.0, y - 0.5, max(reach[net]) + 0.5, y + 0.5)
     for net in ("VDD", "VSS", "OUT"):
         label("met2", net, 0.5, rails[net])
-    label("met3", "IN", sum_x, array_y - 1.0)
+    label("met3", "IN", sum_x, array_y - 2.5)
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)

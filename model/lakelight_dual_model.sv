@@ -2,7 +2,7 @@ module lakelight_dual_model #(
     // SI units
     parameter real PERIOD_A      = 200e-9,
     parameter real VREF_A        = 1.0,
-    parameter real CINT_A        = 40e-12,
+    parameter real CINT_A        = 80e-12,
     parameter real Q0_A          = 2.57e-12,
     parameter real A0_A          = 9000.0,
     parameter real WT_A          = 4.5e8,
@@ -19,7 +19,7 @@ module lakelight_dual_model #(
     parameter real T_SETTLE_A    = 90e-9,
     parameter real PERIOD_B      = 200e-9,
     parameter real VREF_B        = 1.0,
-    parameter real CINT_B        = 40e-12,
+    parameter real CINT_B        = 80e-12,
     parameter real Q0_B          = 2.57e-12,
     parameter real A0_B          = 9000.0,
     parameter real WT_B          = 4.5e8,

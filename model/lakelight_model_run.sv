@@ -3,7 +3,7 @@
 module lakelight_model_run #(
     parameter real PERIOD      = 200e-9,
     parameter real VREF        = 1.0,
-    parameter real CINT        = 40e-12,
+    parameter real CINT        = 80e-12,
     parameter real Q0          = 2.57e-12,
     parameter real A0          = 9000.0,
     parameter real WT          = 4.5e8,

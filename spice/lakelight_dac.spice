@@ -1,9 +1,9 @@
 .subckt lakelight_dac VDD VSS VREF SUM P1 P1B FIRE FIREB DUMP
 
-* cref, two 1.25 pF units
-* 24.85 um square: 25 um with the kit's edge growth, 1.250 pF at nominal
-XC1 plate_a VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
-XC2 plate_a VSS sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+* cref, two units of about 1.19 pF
+* 24.15 um square: with plate a's wiring the packet is 2.5 pC at tt
+XC1 plate_a VSS sky130_fd_pr__cap_mim_m3_1 W=24.15 L=24.15
+XC2 plate_a VSS sky130_fd_pr__cap_mim_m3_1 W=24.15 L=24.15
 
 * s_ref
 * lvt in its own n-well on VREF: a transmission gate at 1.0 V is at threshold at ss, -40 C
