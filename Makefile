@@ -92,7 +92,7 @@ demo: setup extract
 
 plots: setup extract
 	$(PYTHON) -m lakelight.demo
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner ff
 	signoff sim $(CONFIG) startup --corner tt
 	signoff sim $(CONFIG) dual --corner tt
 	signoff sim $(CONFIG) linearity --corner tt,ss,ff -j 3

@@ -1,5 +1,6 @@
 """Datasheet plots from the runs that `make plots` makes first: the demo (ratio bench at tt),
-the loop, startup and dual benches at tt, and the linearity bench at every corner.
+the loop bench at ff, its worst corner for phase margin, the startup and dual benches at tt, and the
+linearity bench at every corner.
 """
 
 import sys
@@ -16,7 +17,7 @@ from lakelight import benches, decks, dual, measure
 
 RUNS = Path("build/signoff")
 RATIO = Path("build/demo/spec/ratio/tt")
-LOOP = RUNS / "lakelight.sim.loop/spec/loop/tt"
+LOOP = RUNS / "lakelight.sim.loop/spec/loop/ff"
 STARTUP = RUNS / "lakelight.sim.startup/spec/startup/tt"
 LINEARITY = RUNS / "lakelight.sim.linearity/spec/linearity"
 DUAL = RUNS / "lakelight.sim.dual/spec/dual/tt"
@@ -57,7 +58,7 @@ def bode(target):
     phase.set_ylabel("loop phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     gain.legend(fontsize=8)
-    gain.set_title("Loop at tt, open copy with the extracted loads (signoff sim loop)", fontsize=9)
+    gain.set_title("Loop at ff, open copy with the extracted loads (signoff sim loop --corner ff)", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
@@ -123,7 +124,7 @@ def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "plots")
     folder.mkdir(exist_ok=True)
     conversion(folder / "conversion_tt.png")
-    bode(folder / "loop_tt.png")
+    bode(folder / "loop_ff.png")
     linearity(folder / "inl_model.png")
     startup(folder / "startup_tt.png")
     dual_swap(folder / "dual_swap_tt.png")

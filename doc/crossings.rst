@@ -45,8 +45,12 @@ Each block's shortest bench was run at the four crossings by
 ``signoff sim design/crossings.toml startup rearm loop comparator phases
 fire_timing --corner ss_cold_rc_typical,ff_hot_low_supply,ss_rc_low,ff_rc_high``
 and ``signoff sim design/crossings_core.toml core --corner ...``. No block
-stopped working and no row was missed. The worst value of each figure over
-the four crossings is given with the crossing where it occurs.
+stopped working, and every figure below met its limit, but the loop deck ran
+every corner at 1.8 V then, and the loop gain was read with OUT at 1.0 V
+alone. With the corner's supply and OUT at 1.4 V the gain missed 60 dB at ff,
+1.62 V, 85 C (section Drawn blocks), which the OTA at the dual's budget
+mended (last section). The worst value of each figure over the four
+crossings is given with the crossing where it occurs.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +347,140 @@ Both bursts leave a run of more than 16 fire cycles, so the controller flags
 both windows, while a threshold of 32 would have missed the 8-cycle burst.
 The model's rails and clamp give the same count within one packet and the
 same run within one cycle.
+
+OTA at the dual's budget
+------------------------
+
+With the OTA at the dual's budget, the 80 pF stacked Cint and the core drawn
+again, every block bench ran at the four crossings by ``make crossings``:
+``signoff sim design/crossings.toml startup rearm loop comparator phases
+fire_timing swap --corner ss_cold_rc_typical,ff_hot_low_supply,ss_rc_low,ff_rc_high``
+on the extracted blocks (the swap block is a schematic), and the core's
+bench by ``signoff sim design/crossings_core.toml core`` on the extracted
+core. No block stopped working and no row was missed. The loop gain was read
+with OUT at 0.6, 1.0 and 1.4 V at each crossing's own supply, so
+crossing_loop_gain left signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst at the crossings
+     - Where
+   * - Loop gain, OUT at 0.6, 1.0 and 1.4 V (``loop``)
+     - at least 60 dB (66 dB budget)
+     - 70.1 dB, OUT at 1.4 V
+     - ff_hot_low_supply
+   * - XM7's saturation voltage, OUT at 1.4 V (``loop``)
+     - 0.12 V (budget)
+     - 0.111 V
+     - ff_hot_low_supply
+   * - Phase margin, packet on and off (``loop``)
+     - at least 55 deg (60 deg budget)
+     - 67.8 deg, packet off
+     - ss_rc_low
+   * - Cint x wt, packet on (``loop``)
+     - at least 16 mS (budget)
+     - 18.6 mS
+     - ff_rc_high
+   * - Start-up error at 30 us, extracted bias (``startup``)
+     - at most 2%
+     - 0.00005%
+     - ff_rc_high
+   * - Re-arm error after a dip, extracted bias (``rearm``)
+     - at most 2%
+     - 0.00003%
+     - ff_hot_low_supply
+   * - Comparator wrong decisions at 0.2 mV, extracted (``comparator``)
+     - none
+     - 0
+     - every crossing
+   * - Comparator delay after CLK rises, extracted (``comparator``)
+     - none
+     - 6.38 ns
+     - ss_cold_rc_typical and ss_rc_low
+   * - Non-overlap, extracted phases (``phases``)
+     - at least 2 ns
+     - 5.8 ns
+     - ss_rc_low
+   * - Shortest phase, extracted phases (``phases``)
+     - none
+     - 84.8 ns
+     - ff_rc_high
+   * - CLK fall to D (``fire_timing``)
+     - at most 3 ns
+     - 1.72 ns
+     - ss_cold_rc_typical and ss_rc_low
+   * - D ahead of P2 (``fire_timing``)
+     - at least 1 ns
+     - 4.91 ns
+     - ff_hot_low_supply
+   * - Packet growth, 10 uA against 10 nA (``core``)
+     - at most 0.1%
+     - 0.058%
+     - ff_rc_high
+   * - Packet (``core``)
+     - 2.5 pC within 1% at tt
+     - 2.220 to 2.792 pC, with the MIM's corner
+     - ss_rc_low and ff_rc_high
+   * - Packet kick at SUM (``core``)
+     - 56 mV (plan)
+     - 172 mV, missed
+     - ff_rc_high
+   * - Swap break, clamp lead and order (``swap``)
+     - at least 1, 1 and 0 ns
+     - 1.57, 1.47 and 0.08 ns
+     - ff_hot_low_supply, ff_rc_high
+   * - Current drawn from B's summing node in A's overload (``swap``)
+     - at most 20 pA
+     - 0.90 pA
+     - ff_hot_low_supply
+
+design/crossings_core.toml holds the core's cell, bench and packet_growth
+itself rather than including signoff/lakelight_core.toml, because signoff sim
+judges a row at every corner that it runs and the core's row packet_tt
+belongs to tt alone.
+
+The same target ran the whole-circuit cases again. ``ratio_late`` at ff
+(the decision path slowed by delay cells) met its row at 0.026%, and the
+brown-out at ss recovered to 0.0006%. The overload burst at tt gave the
+figures below, with the extracted macro and the routed decision path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Burst
+     - Packets for the input charge
+     - Packets, whole circuit
+     - Packets, model
+     - Longest run of D = 1, whole circuit
+     - Longest run, model
+   * - 8 cycles
+     - 83.4
+     - 71
+     - 65
+     - 55
+     - 49
+   * - 12 cycles
+     - 115.0
+     - 75
+     - 68
+     - 60
+     - 53
+
+Twice the Cint holds twice the charge before OUT rails, so more of the burst
+is counted and the run after it is longer. Both bursts still leave runs of
+more than 16 fire cycles and are flagged. The model now counts 6 and 7
+packets fewer than the transistors and ends its run 6 and 7 cycles sooner,
+where it agreed within one packet and one cycle with the 40 pF core. That
+difference was not traced (signoff/pending model_overload).
+
+The mismatch case (``signoff sim design/crossings.toml ratio --corner tt
+--samples 3``) gave the transistors' 8:1 ratio error as 0.0316%, 0.0300% and
+0.0301% in samples 1 to 3 (0.0331% without mismatch) at 214 to 224 uA. The
+bench failed on samples 2 and 3 all the same, because the model's block run
+of the comparator steps OUT over 4 mV either side of VREF and the sample's
+comparator offset lies beyond it (sample 1 reads 3.6 mV), so the model's
+figures of those samples are missing (signoff/pending crossing_mismatch_model).
+

@@ -416,6 +416,163 @@ the same waveform (lakelight/measure.py). That reading resolves a fraction
 of a packet in the 250-cycle ratio runs, where the count alone would be
 quantised to one.
 
+Integrator OTA
+--------------
+
+The OTA (spice/lakelight_ota.spice) is a two-stage Miller amplifier. A PMOS
+pair of 80 um by 1 um at 25 uA a side drives an NMOS mirror, and the second
+stage is the NMOS XM6 against the PMOS source XM7. XM7 takes its gate from a
+diode of its own (XM11), which one VBP unit feeds through an NMOS 1:1
+mirror, so XM7 runs at 0.21 uA/um, well below the bias unit's density, and
+keeps its saturation voltage under 0.12 V where OUT sits at 1.4 V at ff,
+1.62 V, 85 C. XM6 runs at the current density of the mirror's XM4, which
+keeps the systematic offset at zero and node first small. The OTA's own
+diode also takes XM7's gate off the VBP line that both channels of the dual
+share.
+
+.. list-table:: OTA devices
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current at tt
+   * - XM5, tail
+     - 10 units of 4/1 um
+     - 46 uA
+   * - XM1, XM2, input pair
+     - 80/1 um, 4 fingers, common-centroid
+     - 23 uA each, gm/ID 15.3
+   * - XM3, XM4, mirror
+     - 8/1 um, 2 fingers, interdigitated
+     - 23 uA each
+   * - XM6, second stage
+     - 38.4/1 um, 8 fingers
+     - 121 uA, gm 1.44 mS
+   * - XM7, output source
+     - 576/1 um, 72 fingers of 8 um
+     - 121 uA, gm 1.89 mS
+   * - XM11, XM7's diode; XM8 to XM10, its feed
+     - 24/1 um, 3 fingers of 8 um; one VBP unit; 2/1 um
+     - 5 uA
+   * - Rz
+     - res_high_po 0.69/6 um
+     - 3.35 kOhm
+   * - Cc
+     - MIM 23 x 23 um
+     - about 1.1 pF
+
+Cint is 80 pF, 32 stacked pairs of 1.25 pF units: a cap_mim_m3_1 between
+OUT's metal3 plate and SUM's metal4 plate, and over it a cap_mim_m3_2
+between that metal4 plate and OUT's metal5 plate. SUM is the middle node, so
+the plate that drives it shields it on both sides and the bottom plate's
+substrate capacitance (about 0.5 pF) hangs on OUT. The stack keeps the
+array's footprint. The OTA's current buys wt against SUM's fixed load (the
+photodiode, Cref during P2 and the input pair), while the converter needs
+the product Cint x wt, so the doubled Cint lets wt and both stages' currents
+halve.
+
+Estimated poles at tt, from the operating point of the schematic OTA (ngspice
+``op``, device gm and capacitances). The measured loop is in the
+characteristics table and the figure below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pole or zero
+     - Expression
+     - Packet on
+     - Packet off
+   * - Unity gain of the OTA
+     - gm1/Cc
+     - 52 MHz
+     - 52 MHz
+   * - Output pole
+     - gm6 Cc/(C1 CL + Cc (C1 + CL)), CL = 4.4 or 2.0 pF
+     - 40 MHz
+     - 84 MHz
+   * - Nulling zero, left half plane
+     - 1/(Cc (Rz - 1/gm6))
+     - 56 MHz
+     - 56 MHz
+   * - Node first with Rz
+     - 1/(Rz C1), C1 = 0.26 pF
+     - 183 MHz
+     - 183 MHz
+   * - Mirror
+     - gm3/C_mirror, C_mirror about 0.2 pF
+     - 230 MHz
+     - 230 MHz
+   * - XM7's gate, a bias node reached through XM7's gate-drain capacitance
+     - gm11/(Cgg7 + Cgg11) = 80 uS/2.6 pF
+     - 4.8 MHz
+     - 4.8 MHz
+
+.. list-table:: Budgets of the OTA at the dual's budget
+   :header-rows: 1
+   :widths: 30 14 26 30
+
+   * - Quantity
+     - Budget
+     - Reached
+     - Run and view
+   * - Dual supply current at tt, both channels at 8 uA
+     - 460 uA
+     - 402.7 uA
+     - ``dual``, extracted blocks, swap block and top-level wiring as schematic
+   * - OTA current with its diode, one channel
+     - 200 uA at tt
+     - 180.5 uA (ss 116, ff 274)
+     - ``ota``, schematic
+   * - Cint
+     - 80 pF, stacked
+     - 83.5 pF from the ramp at tt, with 3.4 pF of wiring between the plates
+     - ``ratio`` model parameters, extracted macro
+   * - Cint x wt, packet on, corners and crossings
+     - 16 mS
+     - 18.1 mS (ss); 18.6 mS at ff, 1.98 V, 85 C, R and C high
+     - ``loop``, extracted loads
+   * - Integrator DC gain, OUT at 0.6, 1.0 and 1.4 V, corners and crossings
+     - 66 dB
+     - 76.4 dB (ff); 70.1 dB at ff, 1.62 V, 85 C, OUT at 1.4 V
+     - ``loop``, extracted loads
+   * - XM7's saturation voltage at ff, 1.62 V, 85 C, OUT at 1.4 V
+     - 0.12 V
+     - 0.111 V, with 0.22 V across it
+     - ``loop``, schematic copy
+   * - Phase margin, packet on and off, corners and crossings
+     - 60 deg
+     - 69.5 deg (ff, packet off); 67.8 deg at ss, 1.62 V, -40 C, R and C low
+     - ``loop``, extracted loads
+   * - Packet kick at SUM at 10 uA
+     - 56 mV
+     - 105 to 140 mV at the corners, 85 to 172 mV at the crossings (missed)
+     - ``core``, extracted core
+   * - Packet into a held virtual ground
+     - 2.5 pC within 1% at tt
+     - 2.498 pC (ss 2.788, ff 2.224, from the MIM's corners)
+     - ``core``, extracted core
+   * - INL of the model, worst corner
+     - 0.022% (aim 0.015%)
+     - 0.0124% (ss)
+     - ``linearity``, model
+   * - 8:1 ratio error on the extracted macro, worst corner
+     - 0.056%
+     - 0.0355% (ss); tt 0.0331%, ff 0.0253%
+     - ``ratio``, extracted macro (``make compare``)
+   * - Macro area
+     - 0.06 mm2
+     - 53,197 um2
+     - ``signoff run`` on lakelight_macro.toml
+
+The corner figures come from ``signoff sim signoff/lakelight.toml BENCH
+--corner tt,ss,ff`` and the crossings from ``make crossings``. The kick is
+larger than with the 40 pF core (76 to 127 mV). When S_fire closes, Cref's
+charge arrives within a few ns, and at that instant Cint is in series with
+OUT's own capacitance, so its size barely counts. The OTA answers at about
+half the former wt. The packet depends only on where plate A starts and
+ends, and SUM settles within microvolts by the end of P2, so the budget is
+left open (signoff/pending).
+
 Real-number model
 -----------------
 

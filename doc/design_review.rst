@@ -394,7 +394,8 @@ no part in them read the specification, the changed plan, the findings above
 and the built netlists, controller and model by hand. Each finding was checked
 against the plan and the netlists, and the plan carries each fix. XR1, XR2,
 XR4 and XR5 bear on the second channel, whose rows now run in the converter's
-configuration. XR4's row is not met and stands in signoff/pending.
+configuration. XR4's fix was replaced by the OTA at the dual's budget (OR1
+to OR4 below), and its row is now met.
 
 .. list-table::
    :header-rows: 1
@@ -459,12 +460,13 @@ configuration. XR4's row is not met and stands in signoff/pending.
        about 600 uA, 20% over the specification's 500 uA for one converter,
        and no row of the dual measures it.
      - Serious
-     - The row dual_supply_tt at 500 uA. The OTA is redesigned to about
-       170 uA with a smaller Miller capacitor so that Cint x wt stays at
-       least 10 mS at ss. Until then the row stands in signoff/pending with
-       its figure.
-     - ``dual``: row dual_supply_tt, 602 uA at tt with today's OTA, which
-       stands in signoff/pending until the OTA at the dual's budget
+     - The row dual_supply_tt at 500 uA. The first fix, an OTA of about
+       170 uA with a smaller Miller capacitor, was found wrong (OR1). The OTA
+       was redesigned with Cint doubled to 80 pF instead.
+     - ``dual``: row dual_supply_tt. It read 602 uA at tt with the 280 uA
+       OTA and stood in signoff/pending. With the OTA at the dual's budget
+       it reads 402.7 uA at tt (``signoff sim signoff/lakelight.toml dual
+       --corner tt``), and the row left the pending list
    * - XR5
      - The dual's rows as first planned add about 72 whole-circuit run
        equivalents to the 18 of the single converter, taking CI to 60 to 75
@@ -481,3 +483,149 @@ configuration. XR4's row is not met and stands in signoff/pending.
        swap_match did not fit and run in ``make dual-match`` outside CI
        (signoff/pending). One dual run of 284 cycles was timed first at 9.1
        CPU minutes.
+
+Review of the plan for the OTA at the dual's budget
+---------------------------------------------------
+
+With the drawn macro built and signed off, the plan gained a section on the
+OTA at the dual's budget. One reviewer with no part in it read the
+specification, the plan with that section, the recorded findings, the OTA,
+core, DAC and bias netlists, the loop and OTA benches and the crossings by
+hand, and checked the section's arithmetic against the devices. Its four
+findings were checked against the netlists, and the plan carries each fix.
+They replace XR4's first fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OR1
+     - To keep gm6 while XM6 falls from 200 to 120 uA, XM6 must move toward
+       weak inversion at about three times the width. Node first then grows
+       from about 0.5 to 1.2 pF, Rz x C1 from 0.75 to 1.7 ns, and the phase
+       margin without the packet drops below 55 degrees at ff (47 degrees was
+       already recorded at Rz = 2.2 kOhm). A smaller Rz moves the zero from
+       about 126 to 584 MHz and costs about 20 degrees with the packet on.
+       The second-stage pole sits near gm6 Cc/(gm1 CL), and CL is set by the
+       photodiode and Cref, so a smaller Miller capacitor does not follow.
+     - Serious
+     - XM6 keeps XM4's current density, node first's pole is in the pole
+       list, and Cint doubles to 80 pF as stacked MIM in the same footprint
+       so that wt, and with it both stages' currents, can halve at the same
+       Cint x wt.
+     - ``loop``: phase margin with the packet on and off at the three
+       corners (CI) and the four crossings (``make crossings``). The worst is
+       67.8 degrees at ss, 1.62 V, -40 C with R and C low, packet off
+   * - OR2
+     - At ff, 1.62 V, 85 C with OUT at 1.4 V the gain was 54.5 dB. XM7 at
+       140 uA would be 28 bias-unit fingers at the bias unit's 5 uA each,
+       with the same overdrive and the same 0.22 V left, so the gain would
+       not recover. A higher gm/ID alone gives about 58 to 62 dB.
+     - Serious
+     - XM7 runs at a lower current density from a diode of its own, fed by
+       one VBP finger, with at most 0.12 V of saturation voltage at that
+       crossing.
+     - ``loop`` with OUT at 0.6, 1.0 and 1.4 V at every corner and crossing.
+       crossing_loop_gain left signoff/pending. The worst gain is 70.1 dB at
+       ff, 1.62 V, 85 C with OUT at 1.4 V, where XM7's saturation voltage
+       is 0.111 V
+   * - OR3
+     - At the first plan's 10 mS floor the tracking term is 10 uA/(10 mS x
+       1 V) = 0.1%, the whole of packet_growth's limit. Scaled from the
+       extracted core it reads 0.103% at ss and 0.101% at ff with R and C
+       high. The worst corner was ff with R and C high (13.1 mS), not ss.
+     - Serious
+     - Cint x wt at least 16 mS at every corner and crossing on the
+       extracted core, packet on.
+     - ``core``: row packet_growth, 0.056% at worst (ss) in CI and 0.058% at
+       the crossings. ``loop``: Cint x wt at least 18.1 mS (ss)
+   * - OR4
+     - The plan said that every packet shrinks by Cref times SUM's lag. SUM
+       sits below VSS while OUT ramps, so plate A ends below VSS and the
+       packet is Cref (VREF + I_pd/(Cint wt)). It grows, and the 8:1 ratio
+       reads low. A model written from the sentence would flip the tracking
+       term, which only the model's ratio-error row can see (PR4).
+     - Minor, a wrong statement
+     - The sentence says that the packet grows.
+     - ``ratio``: row model_error, and the planted fault
+       model_without_tracking
+
+The OTA as built departs from that section in a few places: the input pair
+at L = 1 um and gm/ID near 16 (the kit's PMOS does not reach 20), XM7 and
+its diode at the sizes of the datasheet, and Cref moved from the array's
+centre to its right column, because metal5 over the stacked Cint is OUT and
+plate A could no longer leave the centre. A second reviewer with no part in
+the work read only the specification and the plan with these changes, and
+ran its own decks of the OTA from the plan's sizes with an ideal 5 uA bias
+unit. Its findings were then run on the built circuit, and the last column
+gives what those runs showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OR5
+     - The netlist's comment gave Rz as about 5 kOhm. res_high_po_0p69 at
+       l = 6 um is 3.35 kOhm at tt, and at a true 5 kOhm the zero pulls the
+       crossover without the packet to 120 to 175 MHz, with 41 degrees of
+       phase margin at tt.
+     - Minor, a wrong statement
+     - The comment and the datasheet give 3.35 kOhm. The drawn l = 6 um,
+       which the loop runs used, is unchanged.
+     - ``loop``: 67.8 degrees at worst over the corners and crossings
+   * - OR6
+     - With the tail 20% low from an ideal bias, Cint x wt fell to 15.7 to
+       15.9 mS at 85 C, 1.62 V, R and C high, and the margin without the
+       packet was 55.6 to 59.9 degrees at ff, -40 C, 1.98 V, R and C low,
+       which is not one of the four crossings.
+     - Not shown on the built circuit
+     - None. The beta multiplier's own current moves with the corner, and
+       at ff, 1.98 V, 85 C, R and C high (its lowest current relative to the
+       devices) the loop gives 18.6 mS. The fast and cold cases were run
+       once through a scratch configuration (``signoff sim ... loop``):
+       68.5 degrees at 1.98 V and 69.7 degrees at 1.62 V, R and C low, with
+       at least 78 dB of gain.
+     - ``loop`` at the corners and crossings; the fast and cold cases run
+       once outside the project
+   * - OR7
+     - Magic adds 84 aF/um2 of met4 over met3 between the plates of every MIM
+       (doc/failures.rst), which the capm plate shields in silicon. Cref was
+       sized so that the extracted packet is 2.5 pC, and 98 fF of it is that
+       double count, so the packet in silicon would be about 2.40 pC at tt,
+       3.9% small. The count per uA then reads 4% high; the ratio and the
+       linearity do not move.
+     - Serious for the count's gain
+     - Open (signoff/pending packet_extraction). Cref units of about
+       24.6 um would give 2.5 pC without the double count, while the
+       project row packet_tt holds the extracted packet.
+     - ``core``: row packet_tt, 2.498 pC extracted at tt
+   * - OR8
+     - In the dual bench the swap lands a few ns after the rising edge at
+       which OUT is read for the residue, so each photodiode's charge of
+       that interval goes to the other's reading. Over a swapped pair the
+       8:1 ratio then errs by about 15.75 dt/T: 0.19 points over the two
+       64-cycle windows of dual_ratio for dt near 3 ns, and 0.01% over
+       2^10-cycle windows.
+     - Minor
+     - None yet (signoff/pending dual_swap_read). dual_ratio reads 0.22% at
+       tt against 0.033% for the single converter, and the difference fits
+       a dt of about 3 ns. Reading the residue at the swap would remove it.
+     - ``dual``: row dual_ratio
+   * - OR9
+     - The plan gives the MIM's mismatch as 2.8%/sqrt(area); the reviewer
+       read 0.47%/sqrt(area).
+     - None
+     - Rejected. The kit's model of cap_mim_m3_1 draws its mismatch as
+       0.01 x 2.8 x C/sqrt(area in um2), the plan's figure.
+     - Reading of sky130_fd_pr__cap_mim_m3_1.model.spice
+

@@ -483,3 +483,60 @@ A narrow middle clamp left charge in the swap paths
    that a clamp releases into the middle node as it opens did not balance
    what the switches leave there as they open. At 1.1 um the two about
    cancel (45 aC in the same sweep, which is not kept).
+
+OTA at the dual's budget
+------------------------
+
+The plan's gm/ID of 20 for the input pair is out of reach
+   The kit's 1.8 V PMOS at L = 0.5 to 2 um peaks near gm/ID 16 at about
+   0.3 uA/um (``make gmid``); above that the tables jump to currents of a few
+   nA/um. The pair stays 80 um wide at 25 uA a side and moves to L = 1, which
+   also gives the first stage the gain that OUT at 1.4 V needs at ff, 1.62 V,
+   85 C (66.4 dB with L = 0.5 and 69.3 dB with L = 1, loop bench on the
+   schematic core with an early second stage).
+
+The first cut of the new OTA lost its phase margin with the extracted loads
+   With XM6 at 100 uA, Cc of 0.9 pF and Rz of 3.1 kOhm, the loop's
+   phase margin without the packet was 63.7 degrees at ss, 1.62 V, -40 C with
+   R and C low on the schematic, and 58.4 degrees once the core's extracted
+   wiring was on the loop's open copy (487 fF from OUT to the substrate under
+   the met3 plate). A smaller Rz made it worse (53.8 degrees at 2.4 kOhm).
+   Without the packet the loop crosses over near 85 MHz, against 62 MHz with
+   it, where node first and the mirror add their lag. XM6 now carries 120 uA,
+   Cc is 1.1 pF and Rz 3.35 kOhm, which gives 67.8 degrees there and keeps
+   Cint x wt at 18.1 mS at ss.
+
+A 30-finger row of XM7 broke the latch-up rule
+   Drawn as two rows of 30 fingers of 8 um, XM7's middle fingers sat more
+   than 15 um from the n-tap ring (Magic's LU.3). XM7 is drawn in rows of at
+   most 20 fingers, and its diode takes the end of the shortest row.
+
+Cref left the array's centre
+   With Cint stacked, metal5 over every Cint unit is OUT, so plate A could
+   no longer leave the centre on metal5, and metal4 in the 2 um gaps is SUM
+   and within 1.34 um of a capm2. Cref is now the lowest two units of the
+   right-hand column, right above its switches, with two dummies above it on
+   a VSS plate of their own. Plate A runs on metal4 under the array, and its
+   extracted coupling to OUT fell from 22 fF to 0.6 fF.
+
+packet_growth was read inside the loop's ringing
+   The core bench read OUT 5 ns after the clock edge, 12.5 ns after the fire
+   switch opens, where the loop still rings by a few microvolts on OUT. The
+   residue differed between 10 uA and 10 nA and between the schematic and the
+   extracted core (the 357 fF from OUT to the substrate changes the ring), so
+   the figure moved by up to 0.03%. With the final OTA it read 0.117% at ss,
+   over the 0.1% limit, against 0.056% from a quiet reading. Scratch runs at
+   tt showed the cause: removing that capacitor, or reading 80 ns into the
+   cycle, brought the extracted and the schematic core to the tracking term
+   (0.041% and 0.044%), while a tighter reltol or a 20 ps step moved the old
+   reading by under 0.002%. The bench now reads OUT 80 ns into each cycle.
+
+Doubling Cint did not lower the packet kick
+   The plan expected half the kick at SUM from twice the Cint. When S_fire
+   closes, Cref's charge arrives within a few ns, and at that instant Cint is
+   in series with OUT's own 0.5 pF, so its size barely counts. What counts is
+   how fast the OTA answers, and wt is now about half. The kick rose from 76
+   to 127 mV to 105 to 140 mV over the corners (core bench, extracted core).
+   The packet depends only on where plate A starts and ends, and SUM settles
+   within microvolts by the end of P2, so the kick is left (signoff/pending
+   kick_budget).

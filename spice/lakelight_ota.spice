@@ -27,7 +27,7 @@ XM10 gate7 down VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 XM11 gate7 gate7 VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * miller compensation
-* about 5 kOhm: the zero sits just beyond the output pole with the packet on sum
+* about 3.4 kOhm: the zero sits near the output pole with the packet on sum
 XR1 first zero VSS sky130_fd_pr__res_high_po_0p69 l=6
 * about 1.1 pF: wt near 2 pi x 45 MHz at tt with the packet on
 XC1 zero OUT sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1
