@@ -383,11 +383,11 @@ Curves
    OUT and D over 30 cycles at 1 uA and 8 uA at tt (extracted macro, ``make
    demo``).
 
-.. figure:: ../plots/loop_tt.png
+.. figure:: ../plots/loop_ff.png
 
-   Loop gain of the integrator at tt with the packet connected and not
-   (extracted loads on a schematic copy, ``signoff sim signoff/lakelight.toml
-   loop --corner tt``).
+   Loop gain of the integrator at ff, the sign-off corner with the least
+   phase margin, with the packet connected and not (extracted loads on a
+   schematic copy, ``signoff sim signoff/lakelight.toml loop --corner ff``).
 
 .. figure:: ../plots/startup_tt.png
 
