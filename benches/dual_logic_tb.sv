@@ -557,7 +557,10 @@ module dual_logic_tb;
         w += 3;
         at_sample(w - 1, 0);
         currents(10e-6, 9e-6);
-        plan(w, "10 uA and 9 uA, swap on, 2^16 cycles", 1'b1, 1'b1, 0, 0);
+        // The next pair's overload starts right at this pair's end, so a run still open there passes 16
+        // and flags this pair as well (XR3). Whether one is open depends on where the residue stands,
+        // so the flags are left to the recount.
+        plan(w, "10 uA and 9 uA, swap on, 2^16 cycles", 1'b1, 1'b1, -1, -1);
         w += 2;
         at_sample(w, 0);
         currents(13e-6, 13e-6);

@@ -4,15 +4,15 @@ Lakelight datasheet
 Lakelight is the monitor-photodiode front end of a laser bias controller on
 the SKY130 1.8 V MOS devices. It converts a photocurrent of 10 nA to 10 uA
 into a count by charge balancing. The photodiode discharges a summing node
-(SUM) that a two-stage Miller OTA holds at VSS through a 40 pF integrating
+(SUM) that a two-stage Miller OTA holds at VSS through an 80 pF integrating
 capacitor, and in every cycle of the 5 MHz clock a StrongARM comparator
 decides whether a packet of Cref x VREF = 2.5 pC is returned to SUM. Over a
 window of 65,536 cycles the conversion controller counts the packets, so the
-reading rests on the capacitor ratio Cint/Cref = 16 and on VREF, not on a
+reading rests on the capacitor ratio Cint/Cref = 32 and on VREF, not on a
 resistor. The analog macro holds a beta-multiplier bias with start-up, the
 core (OTA, charge-packet DAC and Cint), the comparator and the phase
-generator, each drawn, and is assembled as a hard macro of 175.5 um x
-298.35 um with a LEF abstract. The controller is synthesised and routed by
+generator, each drawn, and is assembled as a hard macro of 174.24 um x
+305.31 um with a LEF abstract. The controller is synthesised and routed by
 the PDK's OpenROAD flow. A dual converter tracks a second photodiode against
 the first, swapping the photodiodes between its two channels (section Dual
 converter).
@@ -163,56 +163,56 @@ nearest its limit, with its corner.
      - Bench
    * - 8 uA to 1 uA ratio error, 250 cycles, counts plus residue
      - 0.5% at tt, 1% at every corner
-     - 0.055%
-     - 0.058% (ss)
+     - 0.033%
+     - 0.036% (ss)
      - extracted macro
      - ``ratio``
    * - Supply current in conversion at 8 uA
      - 500 uA at tt
-     - 311 uA
-     - 462 uA (ff, no limit)
+     - 211 uA
+     - 320 uA (ff, no limit)
      - extracted macro
      - ``ratio``
    * - Offset at 85 C: intercept of the 100 nA and 1 uA readings, 200 cycles each, 6 mismatch samples
      - 5 nA (stretch 1 nA)
      - 
-     - -0.026 to 0.043 nA
+     - -0.050 to 0.041 nA
      - extracted macro, mismatch
      - ``offset``
    * - Integrator loop gain at DC, packet connected and not, OUT at 0.6, 1.0 and 1.4 V
      - 60 dB
-     - 79.3 dB
-     - 72.0 dB (ss, OUT at 1.4 V)
+     - 79.4 dB
+     - 76.4 dB (ff, OUT at 0.6 V)
      - extracted loads
      - ``loop``
    * - Phase margin, packet connected and not
      - 55 deg
-     - 78.4 deg
-     - 71.6 deg (ff)
+     - 77.1 deg
+     - 69.5 deg (ff, packet not connected)
      - extracted loads
      - ``loop``
    * - Bias start-up error 20 us after a 10 us supply ramp
      - 2%
-     - 0.0016%
-     - 0.0024% (ss)
+     - 0.00005%
+     - 0.00005% (tt)
      - extracted bias
      - ``startup``
    * - INL in % of 10 uA, 10 nA to 10 uA, 65,536-cycle windows, endpoint fit
      - 0.1% (stretch 0.03%)
-     - 0.019%
-     - 0.020% (ss)
+     - 0.0097%
+     - 0.0124% (ss)
      - model
      - ``linearity``
    * - Model against transistors on the 8:1 ratio
      - 0.5%
-     - 0.0038%
-     - 0.0038% (tt)
+     - 0.0051%
+     - 0.0051% (tt)
      - model and extracted macro
      - ``ratio``
    * - Model's ratio error less the transistors' (project row)
      - 0.01 points
-     - 0.0038
-     - 0.0038 (tt)
+     - 0.0051
+     - 0.0051 (tt)
      - model and extracted macro
      - ``ratio``
    * - Controller bench, failed checks
@@ -247,8 +247,8 @@ nearest its limit, with its corner.
      - ``flow``
    * - Bias error 20 us after a supply dip to 0, 0.4 or 0.8 V (project row)
      - 2%
-     - 0.0002%
-     - 0.0003% (ss)
+     - 0%
+     - 0.00003% (ff)
      - extracted bias
      - ``rearm``
    * - CLK fall to D through the routed decision path, kit cells from their SPICE netlist (project row)
@@ -259,7 +259,7 @@ nearest its limit, with its corner.
      - ``ratio``
    * - D settled before FIREB or DUMP moves, the same (project row)
      - 1 ns
-     - 5.04 ns
+     - 5.05 ns
      - 4.05 ns (ff)
      - extracted macro
      - ``ratio``
@@ -271,20 +271,20 @@ nearest its limit, with its corner.
      - ``macro`` (lakelight_macro.toml)
    * - D settled before FIREB or DUMP moves, the same (project row)
      - 1 ns
-     - 4.73 ns
+     - 4.74 ns
      - 3.84 ns (ff)
      - extracted macro
      - ``macro`` (lakelight_macro.toml)
    * - 8 uA to 1 uA ratio error over 30 cycles (project row)
      - 1%
-     - 0.078%
-     - 0.078% (tt)
+     - 0.0046%
+     - 0.089% (ss)
      - extracted macro
      - ``macro`` (lakelight_macro.toml)
    * - Bias start-up error, the drawn bias alone (project row)
      - 2%
-     - 0.0016%
-     - 0.0025% (ss)
+     - 0.00005%
+     - 0.00005% (tt)
      - extracted bias
      - ``startup`` (lakelight_bias.toml)
    * - Comparator decision errors at steps down to 0.2 mV, INP from 1 kOhm and 3.5 pF (project row)
@@ -307,8 +307,14 @@ nearest its limit, with its corner.
      - ``ratio``
    * - Packet growth, OUT step at 10 uA against 10 nA (project row)
      - 0.1%
-     - 0.075%
-     - 0.080% (ss)
+     - 0.048%
+     - 0.056% (ss)
+     - extracted core, Magic's netlist
+     - ``core`` (lakelight_core.toml)
+   * - Packet at 10 nA (project row, tt alone)
+     - 2.5 pC within 1%
+     - 2.498 pC
+     - 2.788 pC (ss), 2.224 pC (ff), not judged
      - extracted core, Magic's netlist
      - ``core`` (lakelight_core.toml)
    * - Committed routed path equal to the flow's (project row)
@@ -318,33 +324,33 @@ nearest its limit, with its corner.
      - routed
      - ``flow``
    * - Cint x wt, packet connected
-     - 10 mS (plan)
-     - 18.0 mS
-     - 13.7 mS (ss)
+     - 16 mS (plan)
+     - 24.2 mS
+     - 18.3 mS (ss)
      - extracted loads
      - ``loop``
    * - S_ref settling at the end of P1
      - 0.01% (plan)
-     - 0.0009%
-     - 0.0041% (ss)
+     - 0.00007%
+     - 0.0017% (ss)
      - extracted, Magic's netlist
      - ``core``
    * - Packet kick at SUM at 10 uA
      - 56 mV (plan, missed)
-     - 91 mV
-     - 102 mV (ff)
+     - 126 mV
+     - 140 mV (ff)
      - extracted, Magic's netlist
      - ``core``
    * - SUM when S_fire opens, 8 uA and 1 uA
      - none
-     - -0.46 and -0.071 mV
-     - -0.52 and -0.079 mV (ss)
+     - -0.38 and -0.064 mV
+     - -0.45 and -0.100 mV (ss)
      - extracted macro
      - ``ratio``
    * - Noise in a 65,536-cycle window at 10 uA
      - none
-     - 0.046 counts rms
-     - 0.053 counts rms (ff)
+     - 0.048 counts rms
+     - 0.055 counts rms (ff)
      - estimate from .noise
      - ``signoff sim ... noise``
    * - DRC (KLayout and Magic) and LVS of every drawn block and of the macro
@@ -361,7 +367,7 @@ nearest its limit, with its corner.
      - ``signoff run`` on lakelight_macro.toml
    * - Macro area
      - 0.06 mm2 (plan)
-     - 52,360 um2
+     - 53,197 um2
      - 
      - layout
      - ``signoff run`` on lakelight_macro.toml
@@ -375,7 +381,7 @@ Curves
    windows, endpoint fit of the count (model, ``signoff sim
    signoff/lakelight.toml linearity --corner tt,ss,ff``). The bow is the
    packet's growth with input current: SUM lags the integrator's ramp by
-   (I_pd/Cint)/wt when S_fire opens, and plate A's 22 fF of coupling to OUT
+   (I_pd/Cint)/wt when S_fire opens, and plate A's 0.6 fF of coupling to OUT
    carries OUT's ramp into the packet.
 
 .. figure:: ../plots/conversion_tt.png
@@ -399,13 +405,13 @@ Curves
 Conversion
 ----------
 
-OUT rises by I_pd T/Cint in each cycle (50 mV at 10 uA), and a packet lowers
-it by Cref VREF/Cint (64.3 mV with the extracted capacitors). The comparator
+OUT rises by I_pd T/Cint in each cycle (24 mV at 10 uA), and a packet lowers
+it by Cref VREF/Cint (30.0 mV with the extracted capacitors). The comparator
 fires a packet whenever OUT is above VREF at the rising edge, so OUT stays
 within about 70 mV of VREF over the whole range and the OTA's output stage
 works at one point. The count of a window is I_pd T 65,536 / Q_pkt, about
-4,870 counts per uA at tt (48,730 at 10 uA in the model, linearity bench in
-CI). Note that the extracted Cref and Cint are both about 4% above the kit's device values,
+5,240 counts per uA at tt (52,409 at 10 uA in the model, linearity bench).
+Note that the extracted Cref and Cint are both about 4% above the kit's device values,
 because Magic counts the coupling of met4 over met3 once more over each MIM
 (doc/failures.rst). That moves the count's gain in simulation, not its
 linearity.
@@ -420,7 +426,7 @@ Integrator OTA
 --------------
 
 The OTA (spice/lakelight_ota.spice) is a two-stage Miller amplifier. A PMOS
-pair of 80 um by 1 um at 25 uA a side drives an NMOS mirror, and the second
+pair of 80 um by 1 um at 23 uA a side (tt) drives an NMOS mirror, and the second
 stage is the NMOS XM6 against the PMOS source XM7. XM7 takes its gate from a
 diode of its own (XM11), which one VBP unit feeds through an NMOS 1:1
 mirror, so XM7 runs at 0.21 uA/um, well below the bias unit's density, and
@@ -517,8 +523,8 @@ characteristics table and the figure below.
      - Run and view
    * - Dual supply current at tt, both channels at 8 uA
      - 460 uA
-     - 402.7 uA
-     - ``dual``, extracted blocks, swap block and top-level wiring as schematic
+     - 402.7 uA (ff 611.5 uA); one converter 210.9 uA (ff 320.0 uA)
+     - ``dual`` and ``ratio``, extracted blocks and macro, the dual's swap block and top-level wiring as schematic
    * - OTA current with its diode, one channel
      - 200 uA at tt
      - 180.5 uA (ss 116, ff 274)
@@ -529,11 +535,13 @@ characteristics table and the figure below.
      - ``ratio`` model parameters, extracted macro
    * - Cint x wt, packet on, corners and crossings
      - 16 mS
-     - 18.1 mS (ss); 18.6 mS at ff, 1.98 V, 85 C, R and C high
-     - ``loop``, extracted loads
+     - 18.3 mS (ss); 18.6 mS at ff, 1.98 V, 85 C, R and C high. From SUM's
+       lag at 8 uA in conversion, 8 uA/V_SUM: 21.1 mS (tt), 17.7 mS (ss),
+       27.8 mS (ff)
+     - ``loop``, extracted loads; ``ratio``, extracted macro
    * - Integrator DC gain, OUT at 0.6, 1.0 and 1.4 V, corners and crossings
      - 66 dB
-     - 76.4 dB (ff); 70.1 dB at ff, 1.62 V, 85 C, OUT at 1.4 V
+     - 76.4 dB (ff, OUT at 0.6 V); 70.1 dB at ff, 1.62 V, 85 C, OUT at 1.4 V
      - ``loop``, extracted loads
    * - XM7's saturation voltage at ff, 1.62 V, 85 C, OUT at 1.4 V
      - 0.12 V
@@ -564,8 +572,10 @@ characteristics table and the figure below.
      - 53,197 um2
      - ``signoff run`` on lakelight_macro.toml
 
-The corner figures come from ``signoff sim signoff/lakelight.toml BENCH
---corner tt,ss,ff`` and the crossings from ``make crossings``. The kick is
+The corner figures come from ``signoff run`` in CI (the ``ota`` bench's
+current from ``signoff sim signoff/lakelight.toml ota --corner tt,ss,ff``),
+the crossings from ``make crossings``, and the macro's ratio at each corner
+also from ``make compare``. The kick is
 larger than with the 40 pF core (76 to 127 mV). When S_fire closes, Cref's
 charge arrives within a few ns, and at that instant Cint is in series with
 OUT's own capacitance, so its size barely counts. The OTA answers at about
@@ -610,25 +620,25 @@ and C_ao from the extracted netlist.
      - ss
      - ff
    * - Q0, packet into a held virtual ground
-     - 2.688 pC
-     - 2.994 pC
-     - 2.398 pC
+     - 2.500 pC
+     - 2.790 pC
+     - 2.225 pC
    * - Cint, from the ramp
-     - 41.83 pF
-     - 46.77 pF
-     - 37.16 pF
+     - 83.46 pF
+     - 93.34 pF
+     - 74.12 pF
    * - A0
-     - 79.3 dB
-     - 80.5 dB
-     - 78.0 dB
+     - 80.9 dB
+     - 83.1 dB
+     - 78.1 dB
    * - wt
-     - 450 rad/us
-     - 342 rad/us
-     - 627 rad/us
+     - 303 rad/us
+     - 228 rad/us
+     - 418 rad/us
    * - V_os of the OTA
-     - -0.015 mV
-     - -0.011 mV
-     - -0.017 mV
+     - -0.006 mV
+     - -0.034 mV
+     - 0.034 mV
    * - V_os of the comparator
      - -0.12 mV
      - -0.12 mV
@@ -636,23 +646,23 @@ and C_ao from the extracted netlist.
    * - I_leak into SUM
      - under 1 fA
      - under 1 fA
-     - under 1 fA
+     - -3.6 fA
    * - Slew rate of OUT
-     - 37.4 V/us
-     - 24.6 V/us
-     - 56.4 V/us
+     - 21.1 V/us
+     - 13.5 V/us
+     - 33.5 V/us
    * - OUT swing
-     - 0.018 to 1.800 V
-     - 0.008 to 1.620 V
-     - 0.034 to 1.979 V
+     - 0.021 to 1.800 V
+     - 0.009 to 1.620 V
+     - 0.042 to 1.980 V
    * - SUM clamp at 100 uA
-     - -0.786 V
-     - -0.836 V
-     - -0.716 V
+     - -0.401 V
+     - -0.537 V
+     - -0.388 V
    * - C_ao, plate A to OUT
-     - 21.9 fF
-     - 21.9 fF
-     - 21.9 fF
+     - 0.63 fF
+     - 0.63 fF
+     - 0.63 fF
    * - T_ramp, S_ref open to S_fire open
      - 99.8 ns
      - 99.6 ns
@@ -676,42 +686,43 @@ drops the term and must fail model_error.
      - ss
      - ff
    * - Transistors: ratio error (signed)
-     - -0.0547%
-     - -0.0579%
-     - -0.0502%
+     - -0.0331%
+     - -0.0355%
+     - -0.0253%
    * - Model: ratio error (signed)
-     - -0.0509%
-     - -0.0548%
-     - -0.0474%
+     - -0.0280%
+     - -0.0330%
+     - -0.0230%
    * - model_diff_pct
-     - 0.0038%
-     - 0.0031%
-     - 0.0028%
+     - 0.0051%
+     - 0.0025%
+     - 0.0023%
    * - model_error_diff_points
-     - 0.0038
-     - 0.0031
-     - 0.0028
+     - 0.0051
+     - 0.0025
+     - 0.0023
    * - SUM when S_fire opens at 8 uA, transistors
-     - -0.458 mV
-     - -0.520 mV
-     - -0.385 mV
+     - -0.379 mV
+     - -0.452 mV
+     - -0.287 mV
    * - (I_pd/Cint)/wt at 8 uA, model
-     - -0.425 mV
-     - -0.500 mV
-     - -0.344 mV
+     - -0.316 mV
+     - -0.375 mV
+     - -0.258 mV
 
 Overload
 --------
 
 Beyond full scale the count saturates and overrange is raised. A short
-overload is harder: at 100 uA OUT reaches its rail within about 1.5 cycles,
-SUM is pulled into its junctions from about the third cycle, and charge enters
-uncounted. The run of fire cycles that the burst leaves is its length plus
-about 22 cycles of recovery at tt, so the controller raises overrange after more than
-16 cycles in a row, counted across windows. Inside the range a run is at most
-about 10 cycles (density 0.896 at 10 uA at ff).
+overload is harder: at 100 uA OUT climbs about 0.21 V a cycle and reaches its
+rail in about four cycles, SUM is then pulled toward its junctions, and the
+charge beyond their clamp enters uncounted. The run of fire cycles that the
+burst leaves is its length plus about 47 cycles of recovery at tt, so the
+controller raises overrange after more than 16 cycles in a row, counted
+across windows. Inside the range a run is at most about 10 cycles (density
+0.899 at 10 uA at ff).
 
-.. list-table:: 100 uA bursts on 1 uA at tt, from cycle 50 of a 250-cycle window (``signoff sim design/crossings.toml burst --corner tt``, outside CI)
+.. list-table:: 100 uA bursts on 1 uA at tt, from cycle 50 of a 250-cycle window (``signoff sim design/crossings.toml burst --corner tt``, ``make crossings``, outside CI)
    :header-rows: 1
 
    * - Burst
@@ -721,21 +732,25 @@ about 10 cycles (density 0.896 at 10 uA at ff).
      - Longest run, whole circuit
      - Longest run, model
    * - 8 cycles
-     - 77.5
-     - 46
-     - 46
-     - 30
-     - 31
-   * - 12 cycles
-     - 107.0
+     - 83.4
+     - 71
+     - 65
+     - 55
      - 49
-     - 50
-     - 34
-     - 35
+   * - 12 cycles
+     - 115.0
+     - 75
+     - 68
+     - 60
+     - 53
 
-Both bursts lose about half their charge and leave a run of more than 16
-cycles, so the controller flags the window. The controller's bench repeats
-both bursts on the model in every CI run.
+The 80 pF Cint holds twice the charge of the 40 pF one before OUT rails, so
+the 8-cycle burst loses 15% of its charge (it lost about half before) and the
+12-cycle burst 35%. Both leave a run of more than 16 cycles, so the
+controller flags the window. The model now counts 6 to 7 packets fewer than
+the transistors and ends its run 6 to 7 cycles sooner, which was not traced
+(signoff/pending model_overload). The controller's bench repeats both bursts
+on the model in every CI run.
 
 Noise
 -----
@@ -748,7 +763,7 @@ Cref when S_fire opens, and kT/C of Cref is added for each of the two switch
 openings. Each packet then carries a random error, and a 65,536-cycle window
 at 10 uA (about 52,400 packets) sums them.
 
-.. list-table:: Noise estimate (``signoff sim signoff/lakelight.toml noise --corner tt,ss,ff``, run before the bias was drawn: extracted core, bias as schematic)
+.. list-table:: Noise estimate (``signoff sim signoff/lakelight.toml noise --corner tt,ss,ff``, extracted bias and core with the OTA at the dual's budget)
    :header-rows: 1
 
    * - Corner
@@ -757,20 +772,20 @@ at 10 uA (about 52,400 packets) sums them.
      - Per packet
      - Window of 65,536 cycles at 10 uA
    * - tt
-     - 192 uV
+     - 200 uV
      - 40.7 uV
-     - 200 ppm
-     - 0.046 counts rms
+     - 208 ppm
+     - 0.048 counts rms
    * - ss
-     - 159 uV
+     - 164 uV
      - 35.9 uV
-     - 166 ppm
-     - 0.038 counts rms
+     - 172 ppm
+     - 0.039 counts rms
    * - ff
-     - 221 uV
+     - 231 uV
      - 44.5 uV
-     - 230 ppm
-     - 0.053 counts rms
+     - 240 ppm
+     - 0.055 counts rms
 
 The estimate is far below the count's quantisation of one count, which is
 0.002% of 10 uA.
@@ -1104,44 +1119,44 @@ over 64 cycles 0.013%.
      - Source
    * - 8 uA to 1 uA ratio of the two photodiodes through a swapped pair of 64-cycle windows, error from 8
      - 0.5%
-     - 0.202%
-     - 0.240%
-     - 0.167%
+     - 0.218%
+     - 0.286%
+     - 0.177%
      - extracted blocks, ``dual``
    * - Two-channel model against the transistors on that ratio
      - 0.5%
-     - 0.151%
-     - 0.185%
-     - 0.120%
+     - 0.191%
+     - 0.254%
+     - 0.154%
      - model and extracted blocks, ``dual``
    * - Crosstalk: B at 1 uA with A at 10 uA against A at 10 nA, 128 cycles
      - 0.02% of B's reading
      - 0.0005%
-     - 0.0016%
-     - 0.0007%
+     - 0.0002%
+     - 0.0002%
      - extracted blocks, ``dual``
    * - Overload crosstalk, the worse of A at 15 uA and of A at 1 uA with a 12-cycle 100 uA burst
      - 0.02% of B's reading
-     - 0.0069% (15 uA)
-     - 0.0003% (15 uA)
-     - 0.0022% (15 uA)
+     - 0.0010% (burst)
+     - 0.0014% (burst)
+     - 0.0014% (15 uA)
      - extracted blocks, ``dual``
    * - Supply current, both channels at 8 uA
-     - 500 uA at tt (missed)
-     - 602 uA
-     - 406 uA
-     - 896 uA
+     - 500 uA at tt (460 uA budget)
+     - 402.7 uA
+     - 263.5 uA
+     - 611.5 uA
      - extracted blocks, ``dual``
    * - CLK fall to D, both channels' routed paths (kit cells as SPICE)
      - 3 ns
      - 1.23 ns
-     - 2.01 ns
+     - 2.00 ns
      - 0.92 ns
      - extracted blocks, ``dual``
    * - D settled before P2 moves, both channels
      - 1 ns
      - 5.00 ns
-     - 7.10 ns
+     - 7.11 ns
      - 4.01 ns
      - extracted blocks, ``dual``
    * - Decisions against OUT beyond 2 mV, every run and channel
@@ -1152,13 +1167,13 @@ over 64 cycles 0.013%.
      - extracted blocks, ``dual``
    * - Channel match: both at 4 uA, swap off, 128 cycles, six mismatch samples
      - 0.5%
-     - 0.027 to 0.570% (missed in sample 1)
+     - 0.027 to 0.430%
      -
      -
      - extracted blocks, mismatch, ``make dual-match``
    * - Swap match: the two photodiodes' pairs, the same runs
      - 0.02%
-     - 0.0007 to 0.0054%
+     - 0.0006 to 0.0034%
      -
      -
      - extracted blocks, mismatch, ``make dual-match``
@@ -1170,27 +1185,27 @@ cycle. With more ngspice processes than cores, as when every bench of the
 configuration started its runs at once, the same run took 14 CPU minutes in
 CI. The benches now share one slot a core among all their ngspice runs
 (lakelight/decks.py). In CI each of the ``dual`` bench's six runs at a corner
-took 1.4 (the supply's 38 cycles) to 6.1 CPU minutes, about 28 CPU minutes a
+took 1.3 (the supply's 38 cycles) to 6.5 CPU minutes, about 30 CPU minutes a
 corner.
 
-The transistors read the 8:1 ratio about 0.05 to 0.1 points lower than the
-model through the swapped pair. The bench reads OUT 1 ns before the rising
-edge that ends the first window, and SWAP crosses the photodiodes about 3 ns
-after it, so A's 8 uA for those 4 ns lands in B's pair (32 fC in 51.2 pC of B's
-two windows), while the model swaps exactly at the edge. In the controller,
-whose windows change at the same edge, the charge is counted where the swap
-puts it.
+The transistors read the 8:1 ratio 0.15 to 0.25 points lower than the model
+through the swapped pair. The bench reads OUT 1 ns before the rising edge
+that ends the first window, and SWAP crosses the photodiodes a few ns after
+it, so A's 8 uA of that interval lands in B's pair, about 0.031 points of the
+ratio for each ns, while the model swaps exactly at the edge. The figures fit
+6, 8 and 5 ns at tt, ss and ff (doc/design_review.rst OR8). In the
+controller, whose windows change at the same edge, the charge is counted
+where the swap puts it.
 
-The six mismatch samples read the two channels apart by 0.03 to 0.57%, over
-the plan's 0.5% in one sample, so ``make dual-match`` ends with an error
-(signoff/pending). Each packet is
-Cref (VREF - V_os), and the OTA's input offset under mismatch (2.4 mV sigma
-at tt, ``loop`` bench with six samples) outweighs the Cref mismatch of about
-0.11% that the plan counted. Swap mode cancels both: the pairs agree within
-0.0054%. The dual converter draws 602 uA at tt with both channels at 8 uA,
-over the 500 uA of the specification's row for one converter, because it
-repeats the OTA of 280 uA (design review XR4, signoff/pending). The OTA at
-the dual's budget is its own step.
+The six mismatch samples read the two channels apart by 0.03 to 0.43%,
+inside the plan's 0.5% (``make dual-match``). Each packet is Cref (VREF -
+V_os), and the OTA's input offset under mismatch (1.2 mV sigma at tt,
+``loop`` bench with six samples; 2.4 mV with the OTA before the dual's
+budget) outweighs the Cref mismatch of about 0.11% that the plan counted.
+Swap mode cancels both: the pairs agree within 0.0034%. The dual converter
+draws 402.7 uA at tt with both channels at 8 uA, inside the 500 uA of the
+specification's row for one converter and the 460 uA budget of the OTA at
+the dual's budget (design review XR4 and OR1).
 
 .. figure:: ../plots/dual_swap_tt.png
 
@@ -1206,7 +1221,7 @@ the dual's budget is its own step.
    * - Check
      - Result
    * - Self-checking Icarus bench with the two-channel model (channel B's packet 0.3% larger than A's and its comparator offset different): known currents with swap off and on at 2^10 to 2^16 cycles, reset with light present at 2^10, windows and swap_en changed inside a pair and inside the restart window, a pair of 2^16 windows at 13 uA (131,070 counts, both flags), an 8-cycle 100 uA burst on A ending 2 cycles before a swap and before a pair's end, a 15 uA overload of one channel while the other converts, and rst_n released at both clock edges
-     - 255 checks, 0 failures
+     - 253 checks, 0 failures
    * - Reset test: every output bit X or Z at 111 checkpoints after rst_n falls and rises
      - 0 unknown
    * - Setup slack with 5% derate, ss_n40C_1v60 / ff_n40C_1v95
@@ -1230,7 +1245,7 @@ Layout
 
 .. figure:: ../plots/lakelight_layout.png
 
-   The macro (layout/lakelight.py), 175.5 um x 298.35 um, drawn from the
+   The macro (layout/lakelight.py), 174.24 um x 305.31 um, drawn from the
    built GDS.
 
 Lakelight is a hard macro. Each analog block is drawn by its own klayout.db
@@ -1250,11 +1265,12 @@ match in Netgen, and one row on the block alone at every corner:
      - Area
      - Matching as drawn
    * - lakelight_core
-     - 162.5 um x 230.25 um
-     - 37,416 um2
-     - 6 x 6 MIM array with Cref on the centre diagonal and two dummies; the
-       OTA's input pair as a cross-quad with dummies; SUM in one shielded met3
-       column
+     - 161.2 um x 236.6 um
+     - 38,248 um2
+     - 6 x 6 array of stacked MIM pairs for Cint on one met4 SUM plate between
+       OUT's met3 and met5 plates; Cref as the lowest two units of the right
+       column under a dummy pair, on its own VSS plate; the OTA's input pair
+       as a cross-quad with dummies; SUM in one shielded met3 column
    * - lakelight_bias
      - 36.32 um x 35.9 um
      - 1,304 um2
@@ -1273,8 +1289,8 @@ match in Netgen, and one row on the block alone at every corner:
      - outputs leave on the top edge, towards the core; the poly delays are
        straight res_high_po_0p35 strips of 15, 44 and 42 um
    * - lakelight
-     - 175.5 um x 298.35 um
-     - 52,360 um2
+     - 174.24 um x 305.31 um
+     - 53,197 um2
      - the blocks above, the top-level wires and the supply rings
 
 The core sits at the top of the macro, and the bias, the comparator and the
@@ -1298,7 +1314,7 @@ block.
      - Source
    * - Area
      - 0.06 mm2
-     - 0.0524 mm2
+     - 0.0532 mm2
      - layout, lakelight.area_um2 of lakelight_macro.toml
    * - Top-level coupling of CLK, P1, P1B, FIRE, FIREB, DUMP, DEC and D to IN and to OUT
      - under 1 fF each
@@ -1306,7 +1322,7 @@ block.
      - extracted macro less each block's own extraction, ``make coupling``
    * - 8 uA to 1 uA ratio error, extracted macro against the core-only converter
      - within 0.01 points at each corner
-     - tt +0.00005, ss +0.00193, ff -0.00176 points
+     - tt -0.00156, ss -0.00076, ff +0.00030 points
      - ``make compare``, outside CI
 
 .. list-table:: The ratio comparison (``make compare``)
@@ -1316,14 +1332,14 @@ block.
      - Core-only converter (extracted core, other blocks as schematics)
      - Extracted macro
    * - tt
-     - -0.05395%
-     - -0.05390%
+     - -0.03154%
+     - -0.03310%
    * - ss
-     - -0.05813%
-     - -0.05621%
+     - -0.03479%
+     - -0.03554%
    * - ff
-     - -0.04898%
-     - -0.05074%
+     - -0.02560%
+     - -0.02530%
 
 The LEF abstract (build/lef/lakelight.lef) is written from the GDS by Magic
 (layout/lakelight_lef.tcl, ``make lef``): the pins above with their metal,
@@ -1331,11 +1347,20 @@ and everything else under obstructions. signoff's lef check holds it to the
 layout. The planted layout fault tests/faults/fire_dump_crossed.patch crosses
 FIRE and DUMP where they enter the core and must fail LVS of the macro.
 
+The PDK's antenna rules are not part of signoff's DRC. ``make antenna``
+(layout/lakelight_antenna.tcl, run by ``make test``) extracts the macro with
+Magic and runs its antenna check, which found no violation on the macro.
+Magic checks each MOS gate net layer by layer with the PDK's ratio rules for
+poly, li, met1 to met5 and their cuts. It has no rule for the MIM plates and
+does not flag a gate net that reaches diffusion, and it sees the macro alone,
+so the nets that reach the pins are to be checked again with the chip's
+routing.
+
 Limitations
 -----------
 
-* The packet kick at SUM is 76 to 102 mV over the corners (extracted core),
-  against the plan's 56 mV. The packet's charge depends only on where plate A
+* The packet kick at SUM is 105 to 140 mV over the corners (extracted core)
+  and up to 172 mV at the crossings, against the plan's 56 mV. The packet's charge depends only on where plate A
   starts and ends, SUM stays clear of its junctions, and it settles within
   microvolts by the end of P2, so the kick does not reach the count
   (signoff/pending, doc/failures.rst).
@@ -1343,17 +1368,22 @@ Limitations
   operating point and not the reading (doc/failures.rst).
 * The model's SUM has no clamp above VSS. It is reached only when fire is
   forced high with no light.
-* At the crossing of ff transistors with 1.62 V and 85 C (outside the three
-  sign-off corners), the integrator's gain with OUT at 1.4 V is 54.5 dB,
-  under the 60 dB of the loop row, because the second stage's PMOS source
-  leaves saturation. In conversion OUT stays near 1.0 V, where the gain there
-  is 75.2 dB (doc/crossings.rst, signoff/pending).
-* The dual converter's channels differ by up to 0.57% with swap off under
-  mismatch, over the plan's 0.5%, because each packet carries the OTA's
-  input offset. Swap mode cancels it (signoff/pending, doc/failures.rst).
-* The dual converter draws 602 uA at tt, over the 500 uA of the
-  specification's supply row, until the OTA is redesigned at the dual's
-  budget (signoff/pending).
+* Cref is sized so that the extracted packet is 2.5 pC at tt. Magic counts
+  98 fF of met4 over met3 inside the two Cref units, which the MIM's top
+  plate shields in silicon, so the packet there would be near 2.40 pC and
+  the count per uA about 4% higher (doc/design_review.rst OR7,
+  signoff/pending). The ratio and the linearity do not move.
+* The packet follows the MIM's corner: 2.788 pC at ss and 2.224 pC at ff on
+  the extracted core, against 2.498 pC at tt.
+* The dual converter's channels differ by up to 0.43% with swap off under
+  mismatch (six samples, plan 0.5%), because each packet carries the OTA's
+  input offset of 1.2 mV sigma. Swap mode cancels it.
+* After PR1's 100 uA bursts the model counts 6 to 7 packets fewer than the
+  transistors (65 and 68 against 71 and 75 at tt) and ends the run 6 to 7
+  cycles sooner; both flag the window (doc/crossings.rst, signoff/pending).
+* In the dual bench the swap lands a few ns after the edge at which OUT is
+  read for the residue, which fits most of dual_ratio's 0.22% over two
+  64-cycle windows (doc/design_review.rst OR8).
 * The dual converter is simulated from the drawn blocks with the swap block
   and its top-level wiring as a schematic. It is not drawn as a macro, and
   its whole-circuit benches were not run at the crossings.

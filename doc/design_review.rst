@@ -613,14 +613,18 @@ gives what those runs showed.
      - In the dual bench the swap lands a few ns after the rising edge at
        which OUT is read for the residue, so each photodiode's charge of
        that interval goes to the other's reading. Over a swapped pair the
-       8:1 ratio then errs by about 15.75 dt/T: 0.19 points over the two
-       64-cycle windows of dual_ratio for dt near 3 ns, and 0.01% over
-       2^10-cycle windows.
-     - Minor
-     - None yet (signoff/pending dual_swap_read). dual_ratio reads 0.22% at
-       tt against 0.033% for the single converter, and the difference fits
-       a dt of about 3 ns. Reading the residue at the swap would remove it.
-     - ``dual``: row dual_ratio
+       8:1 ratio then errs by about 15.75 dt/T, and dual_ratio would fail
+       for dt beyond about 10 ns over two 128-cycle windows.
+     - Minor, in the bench alone
+     - None. Over the two 64-cycle windows of dual_ratio each ns moves the
+       ratio by about 0.031 points. The transistors read 0.19, 0.25 and 0.15
+       points below the two-channel model at tt, ss and ff (CI), which fits
+       6, 8 and 5 ns from the read to the swap. The controller's windows
+       change at the swap's own edge, so its counts carry no such error.
+       Reading the residue at the swap would remove it from the bench
+       (signoff/pending dual_swap_read).
+     - ``dual``: rows dual_ratio (0.29% at worst, ss) and
+       dual_model_agreement (0.25% at worst, ss)
    * - OR9
      - The plan gives the MIM's mismatch as 2.8%/sqrt(area); the reviewer
        read 0.47%/sqrt(area).

@@ -540,3 +540,15 @@ Doubling Cint did not lower the packet kick
    The packet depends only on where plate A starts and ends, and SUM settles
    within microvolts by the end of P2, so the kick is left (signoff/pending
    kick_budget).
+
+A planned flag of the dual controller's bench held only by chance
+   The bench expected no overrange for the pair of 2^16 windows at 10 uA and
+   9 uA, whose next pair starts with 13 uA. A channel whose run of fire
+   cycles is still open at the pair's end runs on into that overload, passes
+   16 and flags the pair as well, as the rule of XR3 says, and with the
+   density near 0.75 that happens at about three boundaries in four. The
+   model with 40 pF had ended the pair on a dump cycle, and with 80 pF the
+   first CI run failed that one check. The bench's recount, which follows the
+   rule cycle by cycle, had the flag right, so the pair's flags are now left
+   to the recount (253 checks). The planted fault dual_count_wrong_channel
+   still fails 15 of them.

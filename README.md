@@ -6,7 +6,7 @@ photocurrent of 10 nA to 10 uA into a count. The photodiode discharges a summing
 node held at VSS by an integrator, and every 200 ns cycle a StrongARM comparator
 decides whether a packet of Cref x VREF = 2.5 pC is returned. The conversion
 controller counts the packets over windows of 65,536 cycles, so the reading
-rests on the ratio Cint/Cref = 16 and on VREF, not on a resistor. The datasheet
+rests on the ratio Cint/Cref = 32 and on VREF, not on a resistor. The datasheet
 is doc/datasheet.rst.
 
 ```
@@ -15,7 +15,7 @@ is doc/datasheet.rst.
         │                                             │
      plate A ── S_fire (FIRE, T-switch) ── SUM ──┬── [-] OTA ── OUT ──┬──> comparator ── DEC ──> controller
         │                                  │     │   [+] VSS          │     (VREF)                 │
-      Cref 2.5 pF   S_dump (DUMP) to VSS   │     └──── Cint 40 pF ────┘                  decision flop (CLK fall)
+      Cref 2.37 pF  S_dump (DUMP) to VSS   │     └──── Cint 80 pF ────┘                  decision flop (CLK fall)
         │                                  │                                                        │
        VSS                      IN: photodiode (I_pd out of SUM)        phases <── D (fire) ────────┘
                                                                   CLK ──> P1, P1B, FIRE, FIREB, DUMP
@@ -52,43 +52,47 @@ on Magic's extraction:
 
 | Quantity | Limit | tt | Worst | View | Bench |
 |---|---|---|---|---|---|
-| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | 0.055% | 0.058% (ss) | macro | ratio |
-| Supply current at 8 uA | 500 uA at tt | 311 uA | 462 uA (ff) | macro | ratio |
-| Offset at 85 C, 6 mismatch samples | 5 nA (stretch 1 nA) |  | -0.026 to 0.043 nA | macro | offset |
-| Integrator loop gain at DC | 60 dB | 79.3 dB | 72.0 dB (ss, OUT at 1.4 V) | core loads | loop |
-| Phase margin, packet on and off | 55 deg | 78.4 deg | 71.6 deg (ff) | core loads | loop |
-| Bias start-up error at 30 us | 2% | 0.0016% | 0.0024% (ss) | bias | startup |
-| INL in % of 10 uA, 10 nA to 10 uA | 0.1% (stretch 0.03%) | 0.019% | 0.020% (ss) | model | linearity |
-| Model against transistors on the ratio | 0.5% | 0.0038% | 0.0038% (tt) | model, macro | ratio |
-| Model's ratio error less the transistors' | 0.01 points (project) | 0.0038 | 0.0038 (tt) | model, macro | ratio |
+| 8 uA to 1 uA ratio error, 250 cycles | 0.5% at tt, 1% every corner | 0.033% | 0.036% (ss) | macro | ratio |
+| Supply current at 8 uA | 500 uA at tt | 211 uA | 320 uA (ff) | macro | ratio |
+| Offset at 85 C, 6 mismatch samples | 5 nA (stretch 1 nA) |  | -0.050 to 0.041 nA | macro | offset |
+| Integrator loop gain at DC, OUT at 0.6, 1.0 and 1.4 V | 60 dB | 79.4 dB | 76.4 dB (ff, OUT at 0.6 V) | core loads | loop |
+| Phase margin, packet on and off | 55 deg | 77.1 deg | 69.5 deg (ff) | core loads | loop |
+| Cint x wt, packet on | 16 mS (plan) | 24.2 mS | 18.3 mS (ss) | core loads | loop |
+| OTA current with its own diode, one channel | 200 uA at tt (plan) | 180.5 uA | 274 uA (ff, no limit) | schematic | ota |
+| Bias start-up error at 30 us | 2% | 0.00005% | 0.00005% (tt) | bias | startup |
+| INL in % of 10 uA, 10 nA to 10 uA | 0.1% (stretch 0.03%) | 0.0097% | 0.0124% (ss) | model | linearity |
+| Model against transistors on the ratio | 0.5% | 0.0051% | 0.0051% (tt) | model, macro | ratio |
+| Model's ratio error less the transistors' | 0.01 points (project) | 0.0051 | 0.0051 (tt) | model, macro | ratio |
 | Controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  | Icarus | logic |
 | Controller setup slack, 5% derate | 0 ns |  | 0.614 ns slow, 1.776 ns fast | routed | flow |
 | Controller hold slack, 5% derate | 0 ns |  | 0.214 ns slow, 0.160 ns fast | routed | flow |
 | Detailed-route violations | 0 | 0 |  | routed | flow |
-| Bias error 20 us after a supply dip | 2% (project) | 0.0002% | 0.0003% (ss) | bias | rearm |
+| Bias error 20 us after a supply dip | 2% (project) | 0% | 0.00003% (ff) | bias | rearm |
 | CLK fall to D, routed decision path | 3 ns (project) | 1.06 ns | 1.73 ns (ss) | macro, kit cells as SPICE | ratio |
-| D settled before P2 moves | 1 ns (project) | 5.04 ns | 4.05 ns (ff) | macro, kit cells as SPICE | ratio |
+| D settled before P2 moves | 1 ns (project) | 5.05 ns | 4.05 ns (ff) | macro, kit cells as SPICE | ratio |
 | Decisions against OUT beyond 2 mV | 0 (project) | 0 | 0 | macro | ratio |
-| Packet growth, 10 uA against 10 nA | 0.1% (project) | 0.075% | 0.080% (ss) | core | core |
-| Bias start-up error, drawn bias alone | 2% (project) | 0.0016% | 0.0025% (ss) | bias | startup (lakelight_bias.toml) |
+| Packet growth, 10 uA against 10 nA | 0.1% (project) | 0.048% | 0.056% (ss) | core | core |
+| Packet at 10 nA | 2.5 pC within 1% at tt (project) | 2.498 pC | 2.788 pC (ss), 2.224 pC (ff), not judged | core | core |
+| Bias start-up error, drawn bias alone | 2% (project) | 0.00005% | 0.00005% (tt) | bias | startup (lakelight_bias.toml) |
 | Comparator decision errors at 0.2 mV, soft source | 0 (project) | 0 | 0 | comparator | comparator (lakelight_comparator.toml) |
 | Non-overlap of the phases, 100 fF loads | 2 ns (project) | 7.75 ns | 7.30 ns (ss) | phases | phases (lakelight_phases.toml) |
-| 8:1 ratio error over 30 cycles | 1% (project) | 0.078% | 0.078% (tt) | macro | macro (lakelight_macro.toml) |
+| 8:1 ratio error over 30 cycles | 1% (project) | 0.0046% | 0.089% (ss) | macro | macro (lakelight_macro.toml) |
 | CLK fall to D with extracted kit cells | 3 ns (project) | 1.37 ns | 2.31 ns (ss) | macro | macro (lakelight_macro.toml) |
-| D settled before P2 moves, extracted kit cells | 1 ns (project) | 4.73 ns | 3.84 ns (ff) | macro | macro (lakelight_macro.toml) |
-| Packet kick at SUM, 10 uA | 56 mV (plan, missed) | 91 mV | 102 mV (ff) | core | core |
-| Noise in a window at 10 uA | none | 0.046 counts rms | 0.053 counts rms (ff) | .noise estimate | noise |
+| D settled before P2 moves, extracted kit cells | 1 ns (project) | 4.74 ns | 3.84 ns (ff) | macro | macro (lakelight_macro.toml) |
+| Packet kick at SUM, 10 uA | 56 mV (plan, missed) | 126 mV | 140 mV (ff) | core | core |
+| Noise in a window at 10 uA | none | 0.048 counts rms | 0.055 counts rms (ff) | .noise estimate | noise |
 | DRC (KLayout and Magic), LVS | no error, match | pass |  | every drawn block and the macro | every configuration |
 | LEF abstract of the macro | signoff's lef check | pass |  | macro | lakelight_macro.toml |
-| Dual 8:1 ratio error through a swapped pair of 64-cycle windows | 0.5% (plan) | 0.20% | 0.24% (ss) | dual | dual |
-| Two-channel model against the transistors on that ratio | 0.5% (plan) | 0.15% | 0.19% (ss) | model, dual | dual |
-| Crosstalk into B at 1 uA with A at 10 uA | 0.02% (plan) | 0.0005% | 0.0016% (ss) | dual | dual |
-| Crosstalk into B at 1 uA with A at 15 uA or a 100 uA burst | 0.02% (plan) | 0.0069% | 0.0069% (tt) | dual | dual |
-| Dual supply current, both channels at 8 uA | 500 uA at tt (missed) | 602 uA | 896 uA (ff) | dual | dual |
-| Dual CLK fall to D, both channels | 3 ns (plan) | 1.23 ns | 2.01 ns (ss) | dual, kit cells as SPICE | dual |
+| Antenna violations, Magic's antenna check | 0 (stand-in for signoff's DRC) | 0 |  | macro | make antenna |
+| Dual 8:1 ratio error through a swapped pair of 64-cycle windows | 0.5% (plan) | 0.22% | 0.29% (ss) | dual | dual |
+| Two-channel model against the transistors on that ratio | 0.5% (plan) | 0.19% | 0.25% (ss) | model, dual | dual |
+| Crosstalk into B at 1 uA with A at 10 uA | 0.02% (plan) | 0.0005% | 0.0005% (tt) | dual | dual |
+| Crosstalk into B at 1 uA with A at 15 uA or a 100 uA burst | 0.02% (plan) | 0.0010% | 0.0014% (ss) | dual | dual |
+| Dual supply current, both channels at 8 uA | 500 uA at tt (460 uA budget) | 402.7 uA | 611.5 uA (ff) | dual | dual |
+| Dual CLK fall to D, both channels | 3 ns (plan) | 1.23 ns | 2.00 ns (ss) | dual, kit cells as SPICE | dual |
 | Dual D settled before P2 moves | 1 ns (plan) | 5.00 ns | 4.01 ns (ff) | dual, kit cells as SPICE | dual |
-| Channel match with swap off, six mismatch samples | 0.5% (plan) |  | 0.57% (missed) | dual | dual_match, make dual-match |
-| Swap match, the same samples | 0.02% (plan) |  | 0.0054% | dual | dual_match, make dual-match |
+| Channel match with swap off, six mismatch samples | 0.5% (plan) |  | 0.43% | dual | dual_match, make dual-match |
+| Swap match, the same samples | 0.02% (plan) |  | 0.0034% | dual | dual_match, make dual-match |
 | Swap block break before make | 1 ns (plan) | 1.78 ns | 1.71 ns (ff) | schematic | swap |
 | Current drawn from B's summing node with A's at -0.4 and -0.6 V | 20 pA (plan) | 0.002 pA | 0.71 pA (ff) | schematic | swap |
 | Dual controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 |  | Icarus | dual_logic |
@@ -97,34 +101,43 @@ on Magic's extraction:
 | Dual controller detailed-route violations | 0 | 0 |  | routed | dual_flow |
 
 The real-number model agrees with the extracted transistors on the 8:1 ratio
-error within 0.0028 to 0.0038 points. Its packet carries SUM's lag behind the
-ramp, (I_pd/Cint)/wt, and the charge that plate A's 22 fF of coupling to OUT
+error within 0.0023 to 0.0051 points. Its packet carries SUM's lag behind the
+ramp, (I_pd/Cint)/wt, and the charge that plate A's 0.6 fF of coupling to OUT
 picks up while OUT ramps, which the extraction found. The decision path's
 kit cells are simulated from the kit's SPICE netlist in the converter's
 configuration and from their extracted layout in the macro's, which makes
 the path about 0.6 ns slower at ss, so the macro's configuration holds the
 fire timing to the same limits (doc/failures.rst).
 
+The OTA runs at 180.5 uA with its own diode, so one converter draws 211 uA at
+tt and 320 uA at ff, and the dual 402.7 uA and 611.5 uA. Cint is 80 pF of
+stacked MIM in the footprint of the former 40 pF, which holds Cint x wt at
+18.3 mS or more with the OTA at two thirds of its former current
+(doc/datasheet.rst, section Integrator OTA).
+
 The last CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
-passed in 27.8 minutes. In the converter's configuration the rows took 23.2
-minutes and the planted faults 4.0, and the five configurations of kind
-analog ran beside it. The run before it, with the same figures, took 27.6 minutes and
-failed on the crash of a planted fault's bench that the last run's fix
-mended (doc/failures.rst). The figures of the tables come from the last run.
-The run used about 220 CPU minutes, so on 2 cores it would take close to two
-hours; that was not tried.
+passed in CI_MINUTES minutes. In the converter's configuration the rows took
+CI_ROWS minutes and the planted faults CI_FAULTS, and the five configurations
+of kind analog ran beside it. The figures of the tables come from that run.
+The run before it, on the same design, took 29.5 minutes and failed on one
+check of the dual controller's bench whose expectation the doubled Cint had
+made wrong (doc/failures.rst). The run uses about 230 CPU minutes, so on 2
+cores it would take about two hours; that was not tried.
 
 ## Use
 
 On a fresh machine these two commands do all the set-up:
 
     make demo    # the whole circuit at tt: count, residue and reading at 8 uA and 1 uA, and their ratio
-    make test    # build from source, signoff run on every configuration, pytest, then print signoff/pending
+    make test    # build from source, the antenna check, signoff run on every configuration, pytest, then print signoff/pending
 
 `make layout` draws every block and assembles the macro under build/layout/,
 `make extract` extracts each of them with Magic through `signoff extract` and
 merges each device's fingers for the transient benches, and `make lef` writes
-the macro's abstract build/lef/lakelight.lef with Magic. `make coupling`
+the macro's abstract build/lef/lakelight.lef with Magic. `make antenna` runs
+Magic's antenna check on the drawn macro, prints the count of violations and
+fails on any, or when the check cannot run; `make test` runs it, because
+signoff's DRC leaves antennas aside (signoff/pending, antenna). `make coupling`
 prints the top-level coupling of every switching line into IN and OUT from
 the extractions, and `make compare` runs the 8:1 ratio on the extracted macro
 beside the core-only converter at the three corners. `make plots` runs the
@@ -274,12 +287,12 @@ the modes and every figure of the dual's rows with its run.
 | Cell | Ports | Content | Drawn |
 |---|---|---|---|
 | lakelight_bias | VDD VSS VBP | beta multiplier with a poly resistor; a pfet W=4 L=1 at VBP carries 5.03 uA at tt. Its start-up injector turns on whenever a copy of the NMOS diode's current falls below that of a weak PMOS stack, so it re-arms after any supply dip; the stack draws 56 nA at tt (schematic, before the bias was drawn) | layout/lakelight_bias.py, 36.32 um x 35.9 um, 1,304 um2 |
-| lakelight_ota | VDD VSS INP INN OUT VBP | two-stage Miller OTA, ground-sensing pfet pair sized at gm/ID 15 from the tables of design/gmid.py, 280 uA at tt (schematic, `signoff sim ... ota`) | in the core |
-| lakelight_dac | VDD VSS VREF SUM P1 P1B FIRE FIREB DUMP | Cref as two 1.25 pF MIM units, S_ref, the S_fire T-switch with its clamp, S_dump | in the core |
-| lakelight_core | VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP | OTA, DAC and Cint (32 MIM units) | layout/lakelight_core.py, 162.5 um x 230.25 um, 37,416 um2 |
+| lakelight_ota | VDD VSS INP INN OUT VBP | two-stage Miller OTA, ground-sensing pfet pair of 80/1 um at gm/ID near 15 from the tables of design/gmid.py, its output source on a diode of its own, 180.5 uA at tt with that diode (schematic, `signoff sim ... ota`) | in the core |
+| lakelight_dac | VDD VSS VREF SUM P1 P1B FIRE FIREB DUMP | Cref as two MIM units of 24.15 um (1.19 pF each), sized with plate A's extracted wiring for a 2.5 pC packet at tt, S_ref, the S_fire T-switch with its clamp, S_dump | in the core |
+| lakelight_core | VDD VSS VBP VREF IN OUT P1 P1B FIRE FIREB DUMP | OTA, DAC and Cint (80 pF, 32 stacked pairs of MIM units) | layout/lakelight_core.py, 161.2 um x 236.6 um, 38,248 um2 |
 | lakelight_comparator | VDD VSS INP INN CLK Q | StrongARM with kickback cancellation and a NAND SR latch | layout/lakelight_comparator.py, 42.7 um x 43.5 um, 1,858 um2 |
 | lakelight_phases | VDD VSS CLK D P1 P1B FIRE FIREB DUMP | clock buffer, non-overlapping phases with poly RC delays, D gating, switch drivers | layout/lakelight_phases.py, 52.02 um x 28.26 um, 1,470 um2 |
-| lakelight | VDD VSS VREF IN CLK DEC D | top level; DEC is the comparator's decision, D the controller's flopped decision | layout/lakelight.py, 175.5 um x 298.35 um, 52,360 um2 |
+| lakelight | VDD VSS VREF IN CLK DEC D | top level; DEC is the comparator's decision, D the controller's flopped decision | layout/lakelight.py, 174.24 um x 305.31 um, 53,197 um2 |
 | lakelight_swap | VDD VSS INA INB SUMA SUMB SWAP | four T-switches with their middle nodes clamped to VSS while open, and break-before-make drivers, for the dual converter | schematic |
 | lakelight_dual | VDD VSS VREF INA INB CLK SWAP DECA DECB DA DB | dual converter: one bias, the swap block, and two of core, comparator and phases | schematic top level of the drawn blocks |
 | lakelight_controller | clk rst_n decision fire count valid overrange | reset synchroniser, window timer and one lakelight_channel (rtl/lakelight_channel.sv: decision flop, window count, run of fire cycles) | synthesised and routed, 95.4 um x 95.4 um |
@@ -306,22 +319,22 @@ pin is on the bottom edge:
 
 | Pin | Direction | Metal | x of its centre |
 |---|---|---|---|
-| VSS | supply | met4 (outer ring) | 12.28 to 27.5 um |
+| VSS | supply | met4 (outer ring) | 11.28 to 27.5 um |
 | VDD | supply | met4 (inner ring, through a gap in the outer) | 28.5 to 32.5 um |
-| CLK | in | met3, 0.6 um | 59.49 um |
-| DEC | out | met3, 0.6 um | 90.44 um |
-| VREF | in | met3, 0.6 um | 93.54 um |
-| IN | in | met3, 0.6 um | 104.26 um |
-| D | in | met3, 0.6 um | 121.76 um |
+| CLK | in | met3, 0.6 um | 58.49 um |
+| DEC | out | met3, 0.6 um | 89.44 um |
+| VREF | in | met3, 0.6 um | 92.54 um |
+| IN | in | met3, 0.6 um | 105.34 um |
+| D | in | met3, 0.6 um | 122.84 um |
 
 `make lef` writes the abstract build/lef/lakelight.lef from the GDS with
 Magic, and signoff's lef check holds it to the layout.
 
 | Budget of the macro | Limit (plan) | Figure | Source |
 |---|---|---|---|
-| Area | 0.06 mm2 | 0.0524 mm2 | layout |
+| Area | 0.06 mm2 | 0.0532 mm2 | layout |
 | Coupling of each top-level switching line (CLK, P1, P1B, FIRE, FIREB, DUMP, DEC, D) to IN and to OUT | under 1 fF | at most 0.0005 fF (FIREB to IN) | extracted macro less the blocks' own extractions, `make coupling` |
-| 8:1 ratio error against the core-only converter | 0.01 points at each corner | +0.00005 (tt), +0.00193 (ss), -0.00176 (ff) points | extracted macro and extracted core, `make compare` |
+| 8:1 ratio error against the core-only converter | 0.01 points at each corner | -0.00156 (tt), -0.00076 (ss), +0.00030 (ff) points | extracted macro and extracted core, `make compare` |
 
 Each row of the specification that runs on transistors runs on extracted
 layout. The whole-circuit rows (ratio, supply, offset, model agreement,
@@ -335,24 +348,32 @@ configuration judges Magic's netlist as it is.
 
 ![Layout of lakelight_core](plots/lakelight_core_layout.png)
 
-The core measures 162.5 um x 230.25 um (37,416 um2, the figure
+The core measures 161.2 um x 236.6 um (38,248 um2, the figure
 lakelight_core.area_um2 of `signoff run signoff/lakelight_core.toml`). A 6 x 6
-array of MIM units of 24.85 um sets the width: 32 units form Cint on one SUM
-bottom plate with their top plates joined on met4, the two Cref units sit on
-the centre diagonal, and two dummies sit on the other diagonal, all four on a
-separate VSS bottom plate. Plate A leaves the centre on met5 across two Cint
-units. The transistors lie in a strip below the array. The OTA's input pair
-is a cross-quad (AABB over BBAA) with a dummy finger at each end of each row,
-in its own n-well with an n-tap ring, and the NMOS mirror is interdigitated
-ABBA. The DAC's switches sit in a p-tap ring, and S_ref is an lvt pfet in its
-own n-well on VREF. SUM runs up to the array as one met3 column with a VSS
-shield on each side, and every switching line leaves the core on the far
-side. The PNG is drawn from the built GDS by design/layout_plot.py.
+array of MIM units of 24.85 um sets the width. 32 units form Cint, each a
+cap_mim_m3_1 under a cap_mim_m3_2: OUT is the met3 plate below and the met5
+plate above, and SUM the met4 plate between them, one sheet each over the
+Cint units and their gaps. OUT's met5 drops to its met3 plate through a row
+of via stacks along the array's upper edge, clear of every capm2. The two
+Cref units (24.15 um) are the lowest two of the right-hand column, right
+above their switches, with two dummies above them, all four on a VSS plate
+of their own and with no met5 over them. Plate A runs to them on met4 under
+the array. The transistors lie in a strip below the array. The OTA's input
+pair is a cross-quad (AABB over BBAA) with a dummy finger at each end of each
+row, in its own n-well with an n-tap ring, and the NMOS mirror is
+interdigitated ABBA. XM7 is drawn in rows of at most 20 fingers, which keeps
+every finger within the latch-up rule's 15 um of the ring, and its diode
+takes the end of the shortest row. The DAC's switches sit in a p-tap ring,
+and S_ref is an lvt pfet in its own n-well on VREF. SUM runs up to the array
+as one met3 column with a VSS shield on each side and lifts to the met4 plate
+below the array, and every switching line leaves the core on the far side.
+The PNG is drawn from the built GDS by design/layout_plot.py.
 
 The converter's configuration simulates Magic's extraction of the core with
 each device's fingers merged into one device (layout/merge_fingers.py, named
-by the `extracted` key of the core's cell), because the 87 fingers cost more
-than a third of a whole-circuit run's CPU as separate devices. The merge keeps
+by the `extracted` key of the core's cell), because its fingers as separate
+devices cost more than a third of a whole-circuit run's CPU (measured with
+the 87 fingers of the 40 pF core; there are 117 now). The merge keeps
 every wiring capacitance, and signoff matches the merged netlist to the
 schematic. The core's own configuration judges Magic's netlist as it is.
 
