@@ -545,8 +545,9 @@ A planned flag of the dual controller's bench held only by chance
    The bench expected no overrange for the pair of 2^16 windows at 10 uA and
    9 uA, whose next pair starts with 13 uA. A channel whose run of fire
    cycles is still open at the pair's end runs on into that overload, passes
-   16 and flags the pair as well, as the rule of XR3 says, and with the
-   density near 0.75 that happens at about three boundaries in four. The
+   16 and flags the pair as well, as the rule of XR3 says. That happens
+   whenever the pair's last cycle fires, which at a density of about 0.7 is
+   the likelier case. The
    model with 40 pF had ended the pair on a dump cycle, and with 80 pF the
    first CI run failed that one check. The bench's recount, which follows the
    rule cycle by cycle, had the flag right, so the pair's flags are now left

@@ -116,13 +116,15 @@ stacked MIM in the footprint of the former 40 pF, which holds Cint x wt at
 (doc/datasheet.rst, section Integrator OTA).
 
 The last CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
-passed in CI_MINUTES minutes. In the converter's configuration the rows took
-CI_ROWS minutes and the planted faults CI_FAULTS, and the five configurations
-of kind analog ran beside it. The figures of the tables come from that run.
-The run before it, on the same design, took 29.5 minutes and failed on one
-check of the dual controller's bench whose expectation the doubled Cint had
-made wrong (doc/failures.rst). The run uses about 230 CPU minutes, so on 2
-cores it would take about two hours; that was not tried.
+passed in 28.5 minutes, with SIGNOFF PASS on all six configurations. In the
+converter's configuration the rows took 23.2 minutes and the planted faults
+4.6, and the five configurations of kind analog ran beside it. The figures
+of the tables come from that run. The run before it, on the same design,
+took 29.5 minutes and failed on one check of the dual controller's bench
+whose expectation the doubled Cint had made wrong (doc/failures.rst). The
+CPU time of these runs was not measured. The run before the OTA's redesign
+used about 220 CPU minutes, so on 2 cores CI would take about two hours;
+that was not tried.
 
 ## Use
 
