@@ -557,7 +557,7 @@ They replace XR4's first fix.
        model_without_tracking
 
 The OTA as built departs from that section in a few places: the input pair
-at L = 1 um and gm/ID near 16 (the kit's PMOS does not reach 20), XM7 and
+at L = 1 um and gm/ID near 15 (the kit's PMOS does not reach 20), XM7 and
 its diode at the sizes of the datasheet, and Cref moved from the array's
 centre to its right column, because metal5 over the stacked Cint is OUT and
 plate A could no longer leave the centre. A second reviewer with no part in

@@ -490,7 +490,7 @@ OTA at the dual's budget
 The plan's gm/ID of 20 for the input pair is out of reach
    The kit's 1.8 V PMOS at L = 0.5 to 2 um peaks near gm/ID 16 at about
    0.3 uA/um (``make gmid``); above that the tables jump to currents of a few
-   nA/um. The pair stays 80 um wide at 25 uA a side and moves to L = 1, which
+   nA/um. The pair stays 80 um wide at 23 uA a side and moves to L = 1, which
    also gives the first stage the gain that OUT at 1.4 V needs at ff, 1.62 V,
    85 C (66.4 dB with L = 0.5 and 69.3 dB with L = 1, loop bench on the
    schematic core with an early second stage).

@@ -3,7 +3,7 @@
 * tail and input pair
 * 10 units: tail at 50 uA
 XM5 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-* gm/id near 16 at 25 uA (0.31 uA/um); l = 1 for first-stage gain at ff, 85 C
+* gm/id near 15 at 23 uA (0.29 uA/um); l = 1 for first-stage gain at ff, 85 C
 XM1 mirror INN tail VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 XM2 first INP tail VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 
@@ -29,7 +29,7 @@ XM11 gate7 gate7 VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=1 nf=3 ad=4.64 as=4.64 p
 * miller compensation
 * about 3.4 kOhm: the zero sits near the output pole with the packet on sum
 XR1 first zero VSS sky130_fd_pr__res_high_po_0p69 l=6
-* about 1.1 pF: wt near 2 pi x 45 MHz at tt with the packet on
+* about 1.1 pF: wt near 2 pi x 48 MHz at tt with the packet on
 XC1 zero OUT sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1
 
 .ends
