@@ -43,7 +43,7 @@ lef: layout
 # Magic prints no total, so the lines of its debug output that report a violation are counted. A log with an
 # error (a GDS read while the layout is rewritten) or without the check's closing line or the marker count fails.
 # Magic's stdin is closed because a script error would otherwise leave it waiting at its prompt.
-antenna:
+antenna: layout
 	@command -v magic > /dev/null || { echo "antenna: magic not found"; exit 1; }
 	@test -s build/layout/lakelight.gds || { echo "antenna: build/layout/lakelight.gds missing"; exit 1; }
 	@rm -rf build/antenna; mkdir -p build/antenna

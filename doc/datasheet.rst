@@ -436,7 +436,7 @@ keeps the systematic offset at zero and node first small. The OTA's own
 diode also takes XM7's gate off the VBP line that both channels of the dual
 share.
 
-.. list-table:: OTA devices
+.. list-table:: OTA devices (currents from the operating point below)
    :header-rows: 1
 
    * - Device
@@ -477,9 +477,11 @@ photodiode, Cref during P2 and the input pair), while the converter needs
 the product Cint x wt, so the doubled Cint lets wt and both stages' currents
 halve.
 
-Estimated poles at tt, from the operating point of the schematic OTA (ngspice
-``op``, device gm and capacitances). The measured loop is in the
-characteristics table and the figure below.
+Estimated poles at tt, from the hand expressions below with the device gm
+and capacitances of an ngspice operating point of the schematic OTA on the
+schematic bias, a scratch run outside the project, which also gave the
+currents of the device table. The measured loop is in the characteristics
+table and the figure below.
 
 .. list-table::
    :header-rows: 1
@@ -1368,13 +1370,14 @@ Limitations
   operating point and not the reading (doc/failures.rst).
 * The model's SUM has no clamp above VSS. It is reached only when fire is
   forced high with no light.
-* Cref is sized so that the extracted packet is 2.5 pC at tt. Magic counts
-  98 fF of met4 over met3 inside the two Cref units, which the MIM's top
+* Cref is sized so that the extracted packet is 2.5 pC at tt. Magic's
+  extracted netlist carries 98 fF of met4 over met3 inside the two Cref units
+  (84 aF/um2 times their area), which the MIM's top
   plate shields in silicon, so the packet there would be near 2.40 pC and
   the count per uA about 4% higher (doc/design_review.rst OR7,
   signoff/pending). The ratio and the linearity do not move.
 * The packet follows the MIM's corner: 2.788 pC at ss and 2.224 pC at ff on
-  the extracted core, against 2.498 pC at tt.
+  the extracted core, against 2.498 pC at tt (``core`` bench in CI).
 * The dual converter's channels differ by up to 0.43% with swap off under
   mismatch (six samples, plan 0.5%), because each packet carries the OTA's
   input offset of 1.2 mV sigma. Swap mode cancels it.

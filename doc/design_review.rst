@@ -633,4 +633,22 @@ gives what those runs showed.
      - Rejected. The kit's model of cap_mim_m3_1 draws its mismatch as
        0.01 x 2.8 x C/sqrt(area in um2), the plan's figure.
      - Reading of sky130_fd_pr__cap_mim_m3_1.model.spice
+   * - OR10
+     - At ss, -40 C, 1.62 V with the pair's n-well on VDD the tail has
+       0.34 V. A bias unit of 2/1 um would lose 4% of its current there and
+       one of 1/4 um 21%, which would cut Cint x wt further.
+     - Minor
+     - None. The tail is ten of the bias's own 4/1 um units, and the loop
+       at ss, 1.62 V, -40 C (R and C typical and low) keeps Cint x wt at
+       23.8 and 32.5 mS.
+     - ``loop`` at the crossings (``make crossings``)
+   * - OR11
+     - In the reviewer's deck the packet kick was 30 mV with 2 um S_fire
+       devices and 62 mV with 8 um ones, so the plan's 56 mV budget holds
+       only for some switch size, which the plan does not state.
+     - Minor
+     - None. The built S_fire devices are 1 um wide, and the extracted core
+       gives 105 to 140 mV with its own loads, over the budget
+       (signoff/pending kick_budget).
+     - ``core``: kick_mv
 

@@ -500,7 +500,7 @@ The first cut of the new OTA lost its phase margin with the extracted loads
    phase margin without the packet was 63.7 degrees at ss, 1.62 V, -40 C with
    R and C low on the schematic, and 58.4 degrees once the core's extracted
    wiring was on the loop's open copy (487 fF from OUT to the substrate under
-   the met3 plate). A smaller Rz made it worse (53.8 degrees at 2.4 kOhm).
+   the met3 plate), in scratch configurations of the loop bench. A smaller Rz made it worse (53.8 degrees at 2.4 kOhm).
    Without the packet the loop crosses over near 85 MHz, against 62 MHz with
    it, where node first and the mirror add their lag. XM6 now carries 120 uA,
    Cc is 1.1 pF and Rz 3.35 kOhm, which gives 67.8 degrees there and keeps
@@ -530,6 +530,10 @@ packet_growth was read inside the loop's ringing
    cycle, brought the extracted and the schematic core to the tracking term
    (0.041% and 0.044%), while a tighter reltol or a 20 ps step moved the old
    reading by under 0.002%. The bench now reads OUT 80 ns into each cycle.
+   The same runs showed SUM stepping by about 150 uV at P1's edge on the
+   extracted core, against under 10 uV on the schematic, dying away by 50 ns
+   into the cycle. Plate A's 2.5 fF to SUM may cause it, which was not
+   checked.
 
 Doubling Cint did not lower the packet kick
    The plan expected half the kick at SUM from twice the Cint. When S_fire

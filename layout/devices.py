@@ -209,19 +209,14 @@ class Canvas:
             self.box("met1", head - 0.08, centre - 0.205, head + 2.08, centre + 0.205)
         return (centre, *heads)
 
-    def mim(self, x, y, size, plate=True, clear=()):
-        """A square cap_mim_m3_1 unit: capm with its via3 field to the met4 top plate, and a met3 bottom plate unless plate is False.
-
-        clear lists points near which no via3 is placed, for lifts that pass through the top plate.
-        """
+    def mim(self, x, y, size, plate=True):
+        """A square cap_mim_m3_1 unit: capm with its via3 field to the met4 top plate, and a met3 bottom plate unless plate is False."""
         self.box("capm", x, y, x + size, y + size)
         count = int((size - 0.8) / 1.5) + 1
         offset = (size - (count - 1) * 1.5) / 2
         for i in range(count):
             for j in range(count):
-                cut = (x + offset + i * 1.5, y + offset + j * 1.5)
-                if not any(abs(cut[0] - a) < 1.5 and abs(cut[1] - b) < 1.5 for a, b in clear):
-                    self.square("via3", *cut, 0.2)
+                self.square("via3", x + offset + i * 1.5, y + offset + j * 1.5, 0.2)
         self.box("met4", x, y, x + size, y + size)
         if plate:
             self.box("met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)

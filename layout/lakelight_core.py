@@ -141,7 +141,7 @@ def build(path):
     column("P1", ports["P1"], 0.3, 4.0)
 
     # capacitor array: cint as stacked pairs on a met4 sum plate, with out on the met3 plate below and met5 above
-    # cref sits in the right column over the switches, a dummy above it, on a met3 plate of its own on VSS
+    # cref sits in the right column over the switches, two dummies above it, on a met3 plate of its own on VSS
     # cref's met4 plates stay off met5, whose out plate would otherwise couple into every packet
     role = {(0, 5): "cref", (1, 5): "cref", (2, 5): "dummy", (3, 5): "dummy"}
     array_x = 1.0
@@ -169,10 +169,10 @@ def build(path):
         cint_region.insert(unit_box(r, c, 1.0))
     cint_region.merge()
     side = grow(corner(0, 5)[0], array_y, corner(3, 5)[0] + UNIT, corner(3, 5)[1] + UNIT, 0)
-    out_plate = (db.Region(grow(array_x, array_y, array_x + span, top_y + 4.0, 0.14)) -
-                 db.Region(side.enlarged(1860, 1860)))
+    keep_out = db.Region(side.enlarged(1860, 1860))
+    out_plate = db.Region(grow(array_x, array_y, array_x + span, top_y + 4.0, 0.14)) - keep_out
     top.shapes(canvas.index["met3"]).insert(out_plate)
-    sum_plate = (cint_region & db.Region(grow(array_x, array_y, array_x + span, top_y, 0.14))) - db.Region(side.enlarged(1860, 1860))
+    sum_plate = (cint_region & db.Region(grow(array_x, array_y, array_x + span, top_y, 0.14))) - keep_out
     top.shapes(canvas.index["met4"]).insert(sum_plate)
     top.shapes(canvas.index["met5"]).insert(
         db.Region(grow(array_x, array_y, array_x + span, top_y + 4.0, 0)) - db.Region(side.enlarged(3000, 3000)))

@@ -109,8 +109,9 @@ configuration and from their extracted layout in the macro's, which makes
 the path about 0.6 ns slower at ss, so the macro's configuration holds the
 fire timing to the same limits (doc/failures.rst).
 
-The OTA runs at 180.5 uA with its own diode, so one converter draws 211 uA at
-tt and 320 uA at ff, and the dual 402.7 uA and 611.5 uA. Cint is 80 pF of
+The OTA runs at 180.5 uA with its own diode (the `ota` bench, schematic, `signoff
+sim`), so one converter draws 211 uA at tt and 320 uA at ff (macro, ratio),
+and the dual 402.7 uA and 611.5 uA (dual). Cint is 80 pF of
 stacked MIM in the footprint of the former 40 pF, which holds Cint x wt at
 18.3 mS or more with the OTA at two thirds of its former current
 (doc/datasheet.rst, section Integrator OTA).
