@@ -54,37 +54,14 @@ def corner_supply(deck):
     return deck.replace(line, f".param vdd={environment('SIGNOFF_VDD')}\n")
 
 
-def slot_folder():
-    folder = Path(tempfile.gettempdir()) / "lakelight-ngspice-slots"
-    (folder / "first").mkdir(parents=True, exist_ok=True)
-    return folder
-
-
-def waiting_first(folder):
-    """Whether a bench that goes first is waiting for a slot: it holds a lock on its file under first/."""
-    for marker in (folder / "first").iterdir():
-        try:
-            handle = open(marker)
-        except FileNotFoundError:
-            continue
-        with handle:
-            try:
-                fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
-            except BlockingIOError:
-                return True
-    return False
-
-
-def free_slot(first=False):
+def free_slot():
     """One of as many slot files as the machine has cores, locked, or None when every slot is taken.
 
     Every bench of a configuration starts its runs at once, and with more ngspice processes than cores
-    each run took half as much CPU again, so all of them share these slots. A run that does not go first
-    waits while one that does is waiting.
+    each run took half as much CPU again, so all of them share these slots.
     """
-    folder = slot_folder()
-    if not first and waiting_first(folder):
-        return None
+    folder = Path(tempfile.gettempdir()) / "lakelight-ngspice-slots"
+    folder.mkdir(exist_ok=True)
     for index in range(os.cpu_count() or 1):
         handle = open(folder / str(index), "w")
         try:
@@ -95,20 +72,13 @@ def free_slot(first=False):
     return None
 
 
-def simulate(runs, first=False):
-    """Run every deck's ngspice, each as a slot comes free, and wait for all. Returns each deck's CPU seconds.
-
-    With first set, the runs take the slots ahead of every bench that is not set so.
-    """
+def simulate(runs):
+    """Run every deck's ngspice, each as a slot comes free, and wait for all. Returns each deck's CPU seconds."""
     waiting = [deck for deck, _ in runs]
     started, cpu, failed = {}, {}, []
-    marker = None
     while waiting or started:
-        if first and waiting and marker is None:
-            marker = open(slot_folder() / "first" / f"{os.getpid()}_{time.time_ns()}", "w")
-            fcntl.flock(marker, fcntl.LOCK_EX)
         while waiting:
-            slot = free_slot(first)
+            slot = free_slot()
             if slot is None:
                 break
             deck = waiting.pop(0)
@@ -118,10 +88,6 @@ def simulate(runs, first=False):
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log,
                                        stderr=subprocess.STDOUT)
             started[process.pid] = (deck, slot, process)
-        if marker is not None and not waiting:
-            Path(marker.name).unlink(missing_ok=True)
-            marker.close()
-            marker = None
         if not started:
             time.sleep(0.2)
             continue

@@ -170,8 +170,7 @@ def execute(runs, blocks=()):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(environment("SIGNOFF_VDD"))
     written = {name: write_deck(folder, name, run) for name, run in runs.items()}
-    # The dual's runs are the longest of the configuration, so they take the slots first and do not end it alone.
-    cpu = simulate([*written.values(), *((deck, None) for deck in blocks)], first=True)
+    cpu = simulate([*written.values(), *((deck, None) for deck in blocks)])
     return {name: read(written[name][1], run, cpu[written[name][0]], vdd) for name, run in runs.items()}
 
 

@@ -65,22 +65,6 @@ def test_slots_are_as_many_as_cores(tmp_path, monkeypatch):
     third.close()
 
 
-def test_a_bench_that_goes_first_takes_the_free_slots(tmp_path, monkeypatch):
-    monkeypatch.setattr(decks.tempfile, "gettempdir", lambda: str(tmp_path))
-    monkeypatch.setattr(decks.os, "cpu_count", lambda: 2)
-    marker = open(decks.slot_folder() / "first" / "waiting", "w")
-    decks.fcntl.flock(marker, decks.fcntl.LOCK_EX)
-    assert decks.free_slot() is None
-    slot = decks.free_slot(first=True)
-    assert slot is not None
-    marker.close()
-    # a marker left unlocked, as by a bench that died, holds nothing back
-    other = decks.free_slot()
-    assert other is not None
-    slot.close()
-    other.close()
-
-
 def test_runs_that_wait_for_a_slot_all_finish(tmp_path, monkeypatch):
     # more decks than slots, each run quick, so later runs start after earlier ones have ended
     bin_folder = tmp_path / "bin"
@@ -98,9 +82,6 @@ def test_runs_that_wait_for_a_slot_all_finish(tmp_path, monkeypatch):
         runs.append((deck, None))
     cpu = decks.simulate(runs)
     assert sorted(cpu) == sorted(deck for deck, _ in runs)
-    cpu = decks.simulate(runs, first=True)
-    assert sorted(cpu) == sorted(deck for deck, _ in runs)
-    assert not list((tmp_path / "lakelight-ngspice-slots" / "first").iterdir())
 
 
 def test_a_failed_run_fails_the_bench(tmp_path, monkeypatch):
