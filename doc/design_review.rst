@@ -478,8 +478,8 @@ to OR4 below), and its row is now met.
        with the core-only figures is a recorded make target, every extracted
        block's fingers are merged, and one dual run is timed first.
      - CI's wall time in a fresh clone, recorded in the README: 27.8
-       minutes on 8 cores when the dual's rows first ran, 28.5 minutes with
-       the OTA at the dual's budget. The first run with the dual's rows took 46.5
+       minutes on 8 cores when the dual's rows first ran, 28.5 and 30.4
+       minutes with the OTA at the dual's budget (signoff/pending ci_time). The first run with the dual's rows took 46.5
        minutes, and the fixes that followed are in doc/failures.rst. The mismatch runs of channel_match and
        swap_match did not fit and run in ``make dual-match`` outside CI
        (signoff/pending). One dual run of 284 cycles was timed first at 9.1

@@ -557,3 +557,15 @@ A planned flag of the dual controller's bench held only by chance
    rule cycle by cycle, had the flag right, so the pair's flags are now left
    to the recount (253 checks). The planted fault dual_count_wrong_channel
    still fails 15 of them.
+
+CI sits at its half hour
+   With the new core, .ci/run took 28.5 minutes on 03ac269 and 30.4 minutes
+   on c7ec83a, whose benches are the same, in fresh clones on 8 cores. The
+   converter's configuration is bound by CPU: its rows took 23.2 and 25.0
+   minutes with every core busy, and the dual bench's 18 runs of 5 to 6.5 CPU
+   minutes each are about 90 of those CPU minutes. In one attempt the dual
+   bench took the ngspice slots ahead of the other benches, which left the
+   offset runs to end the configuration instead, and CI took 31.8 minutes,
+   so it was taken back. The aim is not met in every run (signoff/pending
+   ci_time).
+

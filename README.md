@@ -116,16 +116,17 @@ stacked MIM in the footprint of the former 40 pF, which holds Cint x wt at
 18.3 mS or more with the OTA at two thirds of its former current
 (doc/datasheet.rst, section Integrator OTA).
 
-The last CI run (`.ci/run` in a fresh clone with an empty HOME, on 8 cores)
-passed in 28.5 minutes, with SIGNOFF PASS on all six configurations. In the
-converter's configuration the rows took 23.2 minutes and the planted faults
-4.6, and the five configurations of kind analog ran beside it. The figures
-of the tables come from that run. The run before it, on the same design,
-took 29.5 minutes and failed on one check of the dual controller's bench
-whose expectation the doubled Cint had made wrong (doc/failures.rst). The
-CPU time of these runs was not measured. The run before the OTA's redesign
-used about 220 CPU minutes, so on 2 cores CI would take about two hours;
-that was not tried.
+CI (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) passed in
+28.5 minutes on the new core, with SIGNOFF PASS on all six configurations.
+In the converter's configuration the rows took 23.2 minutes and the planted
+faults 4.6, and the five configurations of kind analog ran beside it. The
+figures of the tables come from that run. A later run with the same benches
+took 30.4 minutes, over the 30-minute aim (signoff/pending ci_time), and the
+first run on the new core took 29.5 minutes and failed on one check of the
+dual controller's bench whose expectation the doubled Cint had made wrong
+(doc/failures.rst). The CPU time of these runs was not measured. The run
+before the OTA's redesign used about 220 CPU minutes, so on 2 cores CI would
+take about two hours; that was not tried.
 
 ## Use
 
