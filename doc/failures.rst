@@ -560,7 +560,8 @@ A planned flag of the dual controller's bench held only by chance
 
 CI sits at its half hour
    With the new core, .ci/run took 28.5 minutes on 03ac269 and 30.4 minutes
-   on c7ec83a, whose benches are the same, in fresh clones on 8 cores. The
+   on c7ec83a and 30.1 minutes on 5ef1873, whose benches are the same, in
+   fresh clones on 8 cores. The
    converter's configuration is bound by CPU: its rows took 23.2 and 25.0
    minutes with every core busy, and the dual bench's 18 runs of 5 to 6.5 CPU
    minutes each are about 90 of those CPU minutes. In one attempt the dual
