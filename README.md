@@ -121,7 +121,7 @@ CI (`.ci/run` in a fresh clone with an empty HOME, on 8 cores) passed in
 In the converter's configuration the rows took 23.2 minutes and the planted
 faults 4.6, and the five configurations of kind analog ran beside it. The
 figures of the tables come from that run. Two later runs with the same
-benches took 30.4 and 30.1 minutes (the last on this text's commit's parent),
+benches took 30.4 and 30.1 minutes (the last on 5ef1873),
 over the 30-minute aim (signoff/pending ci_time), and the
 first run on the new core took 29.5 minutes and failed on one check of the
 dual controller's bench whose expectation the doubled Cint had made wrong
