@@ -8,9 +8,9 @@ into a count by charge balancing. The photodiode discharges a summing node
 capacitor, and in every cycle of the 5 MHz clock a StrongARM comparator
 decides whether a packet of Cref x VREF = 2.5 pC is returned to SUM. Over a
 window of 65,536 cycles the conversion controller counts the packets, so the
-reading rests on the capacitor ratio Cint/Cref = 32 and on VREF, not on a
-resistor. The analog macro holds a beta-multiplier bias with start-up, the
-core (OTA, charge-packet DAC and Cint), the comparator and the phase
+reading rests on Cref x VREF and the clock period, not on a resistor, and
+follows the MIM's corner (Limitations). The analog macro holds a
+beta-multiplier bias with start-up, the core (OTA, charge-packet DAC and Cint), the comparator and the phase
 generator, each drawn, and is assembled as a hard macro of 174.24 um x
 305.31 um with a LEF abstract. The controller is synthesised and routed by
 the PDK's OpenROAD flow. A dual converter tracks a second photodiode against
@@ -38,7 +38,7 @@ centre in the table, and is 0.6 um wide on met3 or a ring segment on met4:
      - Function
    * - VSS
      - supply
-     - met4, 12.28 to 27.5 um (the outer ring)
+     - met4, 11.28 to 27.5 um (the outer ring)
      - ground and the virtual ground of SUM
    * - VDD
      - supply
@@ -46,27 +46,27 @@ centre in the table, and is 0.6 um wide on met3 or a ring segment on met4:
      - 1.62 to 1.98 V
    * - CLK
      - in
-     - met3, 59.49 um
+     - met3, 58.49 um
      - 5 MHz conversion clock; the comparator decides at the rising edge and
        P2 occupies the low half
    * - DEC
      - out
-     - met3, 90.44 um
+     - met3, 89.44 um
      - the comparator's latched decision, to the controller's ``decision``
    * - VREF
      - in
-     - met3, 93.54 um
+     - met3, 92.54 um
      - 1.0 V packet reference from the board; every cycle draws the same
        2.5 pC from it, whatever the light
    * - IN
      - in
-     - met3, 104.26 um
+     - met3, 105.34 um
      - photodiode cathode side; the photocurrent flows out of SUM. The line
        runs straight up into the core's SUM column with VSS on met3 on both
        sides and on met2 below
    * - D
      - in
-     - met3, 121.76 um
+     - met3, 122.84 um
      - the controller's ``fire``, which steers the packet of the current P2
 
 Conversion controller ``lakelight_controller`` (rtl/lakelight_controller.sv):
@@ -838,13 +838,15 @@ derate and parasitics extracted with the kit's maximum (slow) and minimum
 clock branch of the decision flop is simulated in the whole-circuit benches.
 
 The SDC (flow/lakelight_controller.sdc) sets a 200 ns clock with a 1 ns
-transition, a load of 25 fF on fire (the D pin of the phase generator, 11.1
-fF at tt from an ngspice charge measurement, plus 14 fF of route), and a bound
-on clk fall to fire at each library corner. The bound comes from the rows
-fire_margin and fire_delay, converted to the timer's scale by the ratio of the
-routed path's delay in OpenSTA (the ``flow`` bench) to its delay in ngspice on
-the extracted macro with the kit's cells extracted from their layout (the
-``macro`` bench of lakelight_macro.toml):
+transition, a load of 25 fF on fire, and a bound on clk fall to fire at each
+library corner. The 25 fF is the D pin of the schematic phase generator,
+11.1 fF at tt from an ngspice charge measurement, plus 14 fF of route. The drawn
+macro's D pin is larger than the schematic's, so the 25 fF understates fire's
+load. The bound comes from the rows fire_margin and fire_delay, converted to
+the timer's scale by the ratio of the routed path's delay in OpenSTA (the
+``flow`` bench) to its delay in ngspice on the extracted macro with the kit's
+cells extracted from their layout (the ``macro`` bench of
+lakelight_macro.toml):
 
 .. list-table::
    :header-rows: 1

@@ -26,7 +26,7 @@ create_clock -name clk -period 200 [get_ports CLK]
 set_propagated_clock [all_clocks]
 set_input_transition 1.0 [get_ports CLK]
 
-# cleaf and cwire of the stand-in, and the D pin of lakelight_phases
+# cleaf and cwire of the stand-in, and the schematic D pin of lakelight_phases
 set_load 0.010 [get_nets clk_leaf]
 set_load [expr {0.020 + 0.0111}] [get_ports D]
 set bound 100

@@ -6,8 +6,8 @@ photocurrent of 10 nA to 10 uA into a count. The photodiode discharges a summing
 node held at VSS by an integrator, and every 200 ns cycle a StrongARM comparator
 decides whether a packet of Cref x VREF = 2.5 pC is returned. The conversion
 controller counts the packets over windows of 65,536 cycles, so the reading
-rests on the ratio Cint/Cref = 32 and on VREF, not on a resistor. The datasheet
-is doc/datasheet.rst.
+rests on Cref x VREF and the clock period, not on a resistor, and follows the
+MIM's corner (the datasheet's Limitations). The datasheet is doc/datasheet.rst.
 
 ```
  VREF ──┬────────────────────────────────────────────┐

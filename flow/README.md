@@ -59,12 +59,13 @@ The flow takes 1 min 15 s to 1 min 50 s on two cores, as the machine is loaded, 
 | count, valid, overrange | output delay 0 to 20 ns, 10 fF |
 | fire | 25 fF, bound from the falling edge (below) |
 
-The load on fire is the D pin of lakelight_phases plus its route. The pin
-draws 11.1 fF at tt (10.1 fF at ss, 11.7 fF at ff). This is the charge taken
-from a 1 ns step on D with CLK low, the phase outputs loaded with 60 fF as in
-benches/fire_timing.sp, integrated over 10 ns in ngspice and divided by the
-supply. Both edges agree within 0.15 fF. The route is estimated at 14 fF,
-about 100 um of met2.
+The load on fire is the D pin of lakelight_phases plus its route. The
+schematic's pin draws 11.1 fF at tt (10.1 fF at ss, 11.7 fF at ff). This is
+the charge taken from a 1 ns step on D with CLK low, the phase outputs loaded
+with 60 fF as in benches/fire_timing.sp, integrated over 10 ns in ngspice and
+divided by the supply. Both edges agree within 0.15 fF. The route is estimated
+at 14 fF, about 100 um of met2. The drawn macro's D pin is larger than the
+schematic's, so the 25 fF understates fire's load.
 
 The input delay on rst_n is a modelling choice. It lets OpenSTA time recovery
 and removal at the reset synchroniser, whose output then releases every other
