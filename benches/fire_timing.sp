@@ -31,6 +31,7 @@ cdump dump 0 60f
 .tran 0.05n 2.5u
 
 .control
+set num_threads=1
 run
 meas tran supply_level find v(vdd) at=2n
 let half = supply_level / 2

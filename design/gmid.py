@@ -27,6 +27,7 @@ XM1 d g 0 0 {model} W={WIDTH} L={length} nf=1 ad={area:.4g} as={area:.4g} pd={pe
 vd d 0 {sign * vds}
 vg g 0 0
 .control
+set num_threads=1
 save {inner}[id] {inner}[gm] {inner}[gds]
 dc vg 0 {sign * 1.8} {sign * 0.005}
 wrdata {data} {inner}[id] {inner}[gm] {inner}[gds]

@@ -570,3 +570,16 @@ CI sits at its half hour
    so it was taken back. The aim is not met in every run (signoff/pending
    ci_time).
 
+
+The whole-circuit runs took two threads each
+   On b5e6dcd, which changed only documents, .ci/run took 48.3 minutes and
+   failed: the dual bench had not finished at tt and ff after its 40
+   minutes, and at ss its runs took 11.6 to 14.3 CPU minutes against the 5
+   to 6.5 of earlier runs. The decks that lakelight/benches.py and
+   lakelight/dual.py write, and benches/fire_timing.sp, did not set
+   num_threads, so ngspice ran each with its default of two OpenMP threads,
+   and a slot a core put 16 threads on 8 cores. Alone on an idle machine the
+   dual bench's supply run took 198 CPU seconds in 102 s with two threads
+   and 110 CPU seconds in 111 s with one, and the two wrote the same
+   waveforms byte for byte (scratch runs outside the project). Every deck
+   now sets num_threads=1, as the block benches did.

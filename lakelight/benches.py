@@ -45,6 +45,7 @@ xcontroller vdd 0 clk rst_n dec d decision_path
 .tran 0.5n {stop} 0 2n
 
 .control
+set num_threads=1
 run
 let supply = -i(vsupply)
 wrdata {output} v(clk) v(d) v(xdut.out) v(in) v(vref) supply v(xdut.fireb) v(xdut.dump)

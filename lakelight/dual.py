@@ -53,6 +53,7 @@ xcontroller vdd 0 clk rst_n deca decb swap_next da db swap dual_decision_path
 .tran 0.5n {stop} 0 2n
 
 .control
+set num_threads=1
 run
 let supply = -i(vsupply)
 wrdata {output} v(clk) v(da) v(db) v(xdut.out_a) v(xdut.out_b) v(vref) supply v(swap)
