@@ -582,4 +582,8 @@ The whole-circuit runs took two threads each
    dual bench's supply run took 198 CPU seconds in 102 s with two threads
    and 110 CPU seconds in 111 s with one, and the two wrote the same
    waveforms byte for byte (scratch runs outside the project). Every deck
-   now sets num_threads=1, as the block benches did.
+   now sets num_threads=1, as the block benches did. On 5286770 .ci/run then
+   passed in 39.1 minutes with the same figures. Its dual runs still took 7.1
+   to 11.3 CPU minutes each, more than before on this machine, and the dual
+   bench ended 32.3 minutes after it started at tt, 7.7 minutes inside its
+   time-out (signoff/pending ci_time).
