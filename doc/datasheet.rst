@@ -10,12 +10,12 @@ decides whether a packet of Cref x VREF = 2.5 pC is returned to SUM. Over a
 window of 65,536 cycles the conversion controller counts the packets, so the
 reading rests on Cref x VREF and the clock period, not on a resistor, and
 follows the MIM's corner (Limitations). The analog macro holds a
-beta-multiplier bias with start-up, the core (OTA, charge-packet DAC and Cint), the comparator and the phase
-generator, each drawn, and is assembled as a hard macro of 174.24 um x
-305.31 um with a LEF abstract. The controller is synthesised and routed by
-the PDK's OpenROAD flow. A dual converter tracks a second photodiode against
-the first, swapping the photodiodes between its two channels (section Dual
-converter).
+beta-multiplier bias with start-up, the core (OTA, charge-packet DAC and
+Cint), the comparator and the phase generator, each drawn, and is assembled as
+a hard macro of 174.24 um x 305.31 um with a LEF abstract. The controller is
+synthesised and routed by the PDK's OpenROAD flow. A dual converter tracks a
+second photodiode against the first, swapping the photodiodes between its two
+channels (section Dual converter).
 
 Every figure below names its source: the real-number model, the schematic, or
 an extracted layout (a block alone, or the whole macro). The command that
@@ -1182,15 +1182,11 @@ over 64 cycles 0.013%.
      -
      - extracted blocks, mismatch, ``make dual-match``
 
-The first dual run to be timed, two 128-cycle windows after 28 cycles of
-reset and warm-up, took 9.1 CPU minutes on one thread at tt with the machine
-lightly loaded (``signoff sim``), about 1.7 times a single converter's
-cycle. With more ngspice processes than cores, as when every bench of the
-configuration started its runs at once, the same run took 14 CPU minutes in
-CI. The benches now share one slot a core among all their ngspice runs
-(lakelight/decks.py). In CI each of the ``dual`` bench's six runs at a corner
-took 1.3 (the supply's 38 cycles) to 6.5 CPU minutes, about 30 CPU minutes a
-corner.
+The benches share one slot a core among all their ngspice runs, one thread
+a run (lakelight/decks.py). In CI on 5286770, with every core busy, each of
+the ``dual`` bench's six runs at a corner took 1.95 (the supply's 38 cycles)
+to 11.3 CPU minutes, 44 to 48 CPU minutes a corner, against 4.9 to 5.2 CPU
+minutes for a run of the ``ratio`` bench on the single converter.
 
 The transistors read the 8:1 ratio 0.15 to 0.25 points lower than the model
 through the swapped pair. The bench reads OUT 1 ns before the rising edge

@@ -570,7 +570,6 @@ CI sits at its half hour
    so it was taken back. The aim is not met in every run (signoff/pending
    ci_time).
 
-
 The whole-circuit runs took two threads each
    On b5e6dcd, which changed only documents, .ci/run took 48.3 minutes and
    failed: the dual bench had not finished at tt and ff after its 40
@@ -584,6 +583,7 @@ The whole-circuit runs took two threads each
    waveforms byte for byte (scratch runs outside the project). Every deck
    now sets num_threads=1, as the block benches did. On 5286770 .ci/run then
    passed in 39.1 minutes with the same figures. Its dual runs still took 7.1
-   to 11.3 CPU minutes each, more than before on this machine, and the dual
+   to 11.3 CPU minutes each, more than before on this machine for a cause
+   not traced, and the dual
    bench ended 32.3 minutes after it started at tt, 7.7 minutes inside its
    time-out (signoff/pending ci_time).

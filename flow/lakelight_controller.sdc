@@ -22,7 +22,7 @@ set_output_delay -clock clk -min 0 $window_outputs
 set_load 0.010 $window_outputs
 
 # fire: the schematic D pin of lakelight_phases (11.1 fF) and its route (14 fF); the drawn
-# macro's D pin is larger, so this load understates fire's on the drawn macro
+# macro's D pin is larger, so this understates fire's load on the drawn macro
 set_load 0.025 [get_ports fire]
 
 # the phases gate D while CLK is low, so D must not move before CLK falls at their

@@ -26,7 +26,7 @@ set_output_delay -clock clk -min 0 $window_outputs
 set_load 0.010 $window_outputs
 
 # fire_a and fire_b: the schematic D pin of each channel's lakelight_phases (11.1 fF) and its
-# route (14 fF); the drawn D pin is larger, so this load understates each fire's
+# route (14 fF); the drawn D pin is larger, so this understates each fire's load
 set fire_ports [get_ports {fire_a fire_b}]
 set_load 0.025 $fire_ports
 

@@ -127,13 +127,11 @@ first run on the new core took 29.5 minutes and failed on one check of the
 dual controller's bench whose expectation the doubled Cint had made wrong
 (doc/failures.rst). The CPU time of these runs was not measured. The run
 before the OTA's redesign used about 220 CPU minutes, so on 2 cores CI would
-take about two hours; that was not tried. A later run on b5e6dcd, whose
-benches are the same, took 48.3 minutes and failed: the dual bench's runs, on
-two ngspice threads each, did not end within its 40 minutes at tt and ff
-(doc/failures.rst). With one thread a run, .ci/run on 5286770 passed in 39.1
-minutes (277 CPU minutes) with the same figures, SIGNOFF PASS on all six
-configurations and 99 pytest cases; the dual bench ended 32.3 minutes after
-it started at tt, and its runs took 7.1 to 11.3 CPU minutes each.
+take about two hours; that was not tried. The last run, on 5286770 with one
+ngspice thread a run, passed in 39.1 minutes (277 CPU minutes) with the same
+figures, SIGNOFF PASS on all six configurations and 99 pytest cases; the run
+before it, on two threads a run, failed when the dual bench ran past its
+time-out (doc/failures.rst, signoff/pending ci_time).
 
 ## Use
 
