@@ -64,9 +64,16 @@ coupling: extract
 gmid:
 	$(PYTHON) design/gmid.py --out build/gmid
 
-test: build antenna signoff pytest
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# pytest and the pending list run whatever signoff's verdict, and the verdict lines of every configuration
+# with each item that failed come last, so that the end of CI's output names what failed
+test: build antenna
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	echo "signoff's verdicts, and the items that failed:"; \
+	grep -hE '^(SIGNOFF|FAIL|ERROR) |^ +fail ' build/logs/signoff_*.log; \
+	exit $$status
 
 # every configuration runs, and the target fails at the end if any of them failed
 # The drawn blocks' configurations run one after another beside the converter's, which takes the longest,
@@ -78,7 +85,8 @@ signoff:
 	      || echo $$config >> build/logs/signoff_failed; \
 	  done ) & blocks=$$!; \
 	status=0; \
-	signoff run -j $(MODEL_JOBS) $(CONFIG) || status=1; \
+	{ signoff run -j $(MODEL_JOBS) $(CONFIG) 2>&1 || echo $(CONFIG) >> build/logs/signoff_failed; } \
+	  | tee build/logs/signoff_$$(basename $(CONFIG) .toml).log; \
 	wait $$blocks; \
 	for config in $(BLOCK_CONFIGS) $(MACRO_CONFIG); do cat build/logs/signoff_$$(basename $$config .toml).log; done; \
 	if [ -s build/logs/signoff_failed ]; then echo "failed: $$(cat build/logs/signoff_failed)"; status=1; fi; \

@@ -583,7 +583,33 @@ The whole-circuit runs took two threads each
    waveforms byte for byte (scratch runs outside the project). Every deck
    now sets num_threads=1, as the block benches did. On 5286770 .ci/run then
    passed in 39.1 minutes with the same figures. Its dual runs still took 7.1
-   to 11.3 CPU minutes each, more than before on this machine for a cause
-   not traced, and the dual
-   bench ended 32.3 minutes after it started at tt, 7.7 minutes inside its
-   time-out (signoff/pending ci_time).
+   to 11.3 CPU minutes each, more than the 5 to 6.5 of earlier runs, and the
+   dual bench ended 32.3 minutes after it started at tt, 7.7 minutes inside
+   its time-out (signoff/pending ci_time). The next entry gives the cause.
+
+The benches ran past their time-outs on a slower host
+   CI on a8addb7, whose circuits and benches are those of 5286770, failed
+   after 48.2 minutes: the converter's configuration failed its spec check,
+   and its faults check said that spec:model_error fails without the planted
+   fault too. The five drawn blocks' configurations passed. CI keeps only the
+   end of its output, and that end did not name the rows that failed. The
+   same deck, the dual bench's supply run at tt as 5286770's CI wrote it,
+   took 117 CPU seconds in that CI with every slot busy, 110 s alone on an
+   idle machine the day before, and 153 s and then 202 s alone on the same
+   idle machine fifteen minutes apart, and 191 to 214 s beside six copies of
+   itself (scratch runs outside the project). The host's speed thus moves by
+   close to two from hour to hour, and the converter's rows, bound by CPU at
+   about 277 CPU minutes, took 33 minutes at the fast end. The command
+   benches' runs queue for one ngspice slot a core, so each bench's time
+   includes its wait on the others, and at the slow end the last of them
+   pass 40 minutes; 48.2 minutes fits a spec check cut at 40 minutes, with
+   the faults and the build, but the rows that failed were not seen. The
+   slowing of the dual runs in the previous entry is the same cause. The
+   dual, ratio, offset and linearity benches may now take 80 minutes and the
+   macro bench 40, and make test runs pytest and prints signoff/pending
+   whatever signoff's verdict and ends with every configuration's verdict
+   lines and the items that failed. Three ratio runs at tt with ngspice's
+   numerics moved (maximum step 1.9 ns, the default solver in place of KLU,
+   reltol 5e-5) gave model_error 0.0048, 0.0055 and 0.0036 points against
+   0.0051, so the row's figure is not near its 0.01 limit through ngspice's
+   own error.

@@ -131,14 +131,19 @@ take about two hours; that was not tried. The last run, on 5286770 with one
 ngspice thread a run, passed in 39.1 minutes (277 CPU minutes) with the same
 figures, SIGNOFF PASS on all six configurations and 99 pytest cases; the run
 before it, on two threads a run, failed when the dual bench ran past its
-time-out (doc/failures.rst, signoff/pending ci_time).
+time-out. CI on a8addb7, with the same benches, failed after 48.2 minutes
+on a slower host: the converter's configuration is bound by CPU, the host's
+speed moves by close to two from hour to hour, and the benches whose runs
+queue for the ngspice slots had 40 minutes. They may now take 80, and `make
+test` ends with every configuration's verdict lines and the items that
+failed (doc/failures.rst, signoff/pending ci_time).
 
 ## Use
 
 On a fresh machine these two commands do all the set-up:
 
     make demo    # the whole circuit at tt: count, residue and reading at 8 uA and 1 uA, and their ratio
-    make test    # build from source, the antenna check, signoff run on every configuration, pytest, then print signoff/pending
+    make test    # build from source, the antenna check, signoff run on every configuration, pytest, then print signoff/pending and the verdicts
 
 `make layout` draws every block and assembles the macro under build/layout/,
 `make extract` extracts each of them with Magic through `signoff extract` and
