@@ -613,3 +613,8 @@ The benches ran past their time-outs on a slower host
    reltol 5e-5) gave model_error 0.0048, 0.0055 and 0.0036 points against
    0.0051, so the row's figure is not near its 0.01 limit through ngspice's
    own error.
+   On 95cbc3d, with the new time-outs, .ci/run passed in 56.0 minutes and
+   395 CPU minutes, with the same figures, on the slower host (dual runs of
+   3.2 to 15.6 CPU minutes); there the dual bench took 45.5 minutes at tt
+   and 48.1 at ff, and the macro's spec check 19.2 minutes, so the former
+   time-outs of 40 and 20 minutes would have failed that run.
