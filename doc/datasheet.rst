@@ -1186,7 +1186,9 @@ The benches share one slot a core among all their ngspice runs, one thread
 a run (lakelight/decks.py). In CI on 5286770, with every core busy, each of
 the ``dual`` bench's six runs at a corner took 1.95 (the supply's 38 cycles)
 to 11.3 CPU minutes, 44 to 48 CPU minutes a corner, against 4.9 to 5.2 CPU
-minutes for a run of the ``ratio`` bench on the single converter.
+minutes for a run of the ``ratio`` bench on the single converter. The host's
+speed moves by close to two from hour to hour: in CI on 95cbc3d the same runs
+took 3.2 to 15.6 CPU minutes, and a ``ratio`` run 5.8 to 6.4 (doc/failures.rst).
 
 The transistors read the 8:1 ratio 0.15 to 0.25 points lower than the model
 through the swapped pair. The bench reads OUT 1 ns before the rising edge

@@ -608,13 +608,18 @@ The benches ran past their time-outs on a slower host
    dual, ratio, offset and linearity benches may now take 80 minutes and the
    macro bench 40, and make test runs pytest and prints signoff/pending
    whatever signoff's verdict and ends with every configuration's verdict
-   lines and the items that failed. Three ratio runs at tt with ngspice's
-   numerics moved (maximum step 1.9 ns, the default solver in place of KLU,
-   reltol 5e-5) gave model_error 0.0048, 0.0055 and 0.0036 points against
+   lines and the items that failed. Three ratio runs at tt on the extracted
+   macro with ngspice's numerics moved (maximum step 1.9 ns, the default
+   solver in place of KLU, reltol 5e-5; scratch signoff sim runs outside the
+   project) gave model_error 0.0048, 0.0055 and 0.0036 points against
    0.0051, so the row's figure is not near its 0.01 limit through ngspice's
    own error.
    On 95cbc3d, with the new time-outs, .ci/run passed in 56.0 minutes and
    395 CPU minutes, with the same figures, on the slower host (dual runs of
    3.2 to 15.6 CPU minutes); there the dual bench took 45.5 minutes at tt
    and 48.1 at ff, and the macro's spec check 19.2 minutes, so the former
-   time-outs of 40 and 20 minutes would have failed that run.
+   time-outs of 40 and 20 minutes would have failed that run. In that run the
+   dual bench's first runs at tt started about 27 minutes after the spec
+   check did, since the slots go to whichever bench polls first when one
+   comes free; a bench can thus wait behind all the others, and the order
+   of the slots was not changed (signoff/pending ci_time).
